@@ -1,0 +1,43 @@
+# Elan-Mirror: layouts, netlists and sign-off of the primitive library on both kits
+
+KITS := sky130 sg13g2
+KIT ?= sky130
+MAGIC := magic -dnull -noconsole -norcfile
+LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl scripts/build.tcl
+
+.PHONY: all test primitives build-all tests signoff clean
+
+all: signoff
+
+# layouts, schematics and benches of one kit
+primitives: build/$(KIT)/built
+
+build/%/built: $(LIBRARY)
+	@mkdir -p build/$*
+	KIT=$* $(MAGIC) scripts/build.tcl > build/$*/build.log 2>&1 || { tail -n 20 build/$*/build.log; exit 1; }
+	@test -f build/$*/benches/mirror.sp || { echo "build of $* wrote no bench"; exit 1; }
+	@touch $@
+
+build-all: $(KITS:%=build/%/built)
+
+tests:
+	tests/run.sh $(KITS)
+
+# Both primitive configurations run side by side, one worker each
+signoff: build-all
+	@mkdir -p build/logs
+	@for kit in $(KITS); do \
+	    signoff run signoff/primitives_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1 & \
+	done; \
+	status=0; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for kit in $(KITS); do cat build/logs/signoff_$$kit.txt; echo; done; \
+	for kit in $(KITS); do tail -n 1 build/logs/signoff_$$kit.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; done; \
+	exit $$status
+
+test: build-all
+	tests/run.sh $(KITS)
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

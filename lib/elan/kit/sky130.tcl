@@ -1,0 +1,60 @@
+# SKY130 kit for the elan primitives (Magic tech sky130A, 1.8 V devices)
+
+tech load [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+scalegrid 1 2
+
+dict set elan::kit name sky130
+dict set elan::kit vdd 1.8
+
+# Magic layer names
+dict set elan::kit layers {
+    ndiff ndiff     pdiff pdiff
+    ndc ndc         pdc pdc
+    poly poly       pc pc
+    ptap psd        ntap nsd
+    ptapc psc       ntapc nsc
+    nwell nwell
+    m0 li           v0 mcon        m1 metal1
+}
+dict set elan::kit labels {m0 li m1 metal1}
+
+# Drawing rules in um
+dict set elan::kit rules {
+    contact 0.17
+    contact_space 0.17
+    contact_gate 0.055
+    diff_enclosure 0.06
+    diff_end 0.285
+    poly_space 0.21
+    poly_endcap 0.13
+    poly_contact_enclosure 0.05
+    poly_contact_end 0.08
+    poly_contact_diff_n 0.19
+    poly_contact_diff_p 0.235
+    m0_width 0.17
+    m0_space 0.17
+    m0_end 0.08
+    m0_area 0.0561
+    v0 0.17
+    v0_space 0.19
+    m0_via_end 0.0
+    m0_via_side 0.0
+    m1_width 0.14
+    m1_space 0.14
+    m1_via_side 0.03
+    m1_via_end 0.06
+    m1_area 0.083
+    nwell_pdiff 0.18
+    nwell_ntap 0.18
+    tap_width 0.41
+    ring_space_n 0.27
+    ring_space_p 0.30
+    well_ring_space 0.13
+}
+
+# Devices and their legal drawn sizes in um
+dict set elan::kit devices {
+    n {model sky130_fd_pr__nfet_01v8 w_min 0.42 w_max 4.0 l_min 0.15 l_max 2.0}
+    p {model sky130_fd_pr__pfet_01v8 w_min 0.42 w_max 4.0 l_min 0.15 l_max 2.0}
+}
+dict set elan::kit mos_format {X%s %s %s %s %s %s w=%s l=%s}

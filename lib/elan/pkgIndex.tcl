@@ -1,0 +1,6 @@
+package ifneeded elan 0.1 [list apply {{dir} {
+    foreach file {elan mos mirror diode guard_ring wrap} {
+        source [file join $dir $file.tcl]
+    }
+    package provide elan 0.1
+}} $dir]

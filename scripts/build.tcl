@@ -1,0 +1,78 @@
+# Draw every primitive test cell of one kit: GDS, schematic and benches
+# Run as: KIT=sky130 magic -dnull -noconsole -norcfile scripts/build.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require elan
+source [file join $root cells primitives.tcl]
+
+proc build {kit} {
+    global root
+    elan::use_kit $kit
+    set out [file join $root build $kit]
+    foreach folder {gds lef spice benches} {
+        file mkdir [file join $out $folder]
+    }
+
+    set mirrors {}
+    foreach {name primitive params} [primitive_cells] {
+        if {$primitive eq "guard_ring"} {
+            set type [expr {[dict get $params kind] eq "substrate" ? "n" : "p"}]
+            lassign [elan::size_range $type w] w_min
+            lassign [elan::size_range $type l] l_min
+            set inner [elan::diode [list type $type w $w_min l $l_min fingers 1]]
+            set cell [elan::wrap $name $inner [dict get $params box]]
+        } else {
+            set inner [elan::$primitive $params]
+            set cell [elan::wrap $name $inner]
+            if {$primitive eq "mirror"} {
+                lappend mirrors $name [dict get $inner params]
+            }
+        }
+        load $name
+        gds write [file join $out gds $name.gds]
+        lef write [file join $out lef $name.lef]
+        write_file [file join $out spice $name.spice] "* $name, written by scripts/build.tcl\n[dict get $cell spice]"
+    }
+    write_file [file join $out benches mirror.sp] [mirror_bench $kit $mirrors]
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One deck for all mirror test cells. Each reference takes a current set by
+# its finger count and W/L, and each output is held at its own diode voltage.
+proc mirror_bench {kit mirrors} {
+    set lines [list "* mirror ratio bench for $kit, written by scripts/build.tcl" \
+        "Vdd vdd 0 {vdd}"]
+    set control {}
+    set index 0
+    foreach {cell params} $mirrors {
+        incr index
+        dict with params {}
+        lassign $ratio a b
+        set density [expr {$type eq "n" ? 4e-6 : 1.5e-6}]
+        set current [format %.4g [expr {$a * $w / $l * $density}]]
+        if {$type eq "n"} {
+            lappend lines "Iin$index vdd in$index $current" \
+                "Eout$index hold$index 0 in$index 0 1" \
+                "Vout$index hold$index out$index 0" \
+                "X$index in$index out$index 0 $cell"
+        } else {
+            lappend lines "Iin$index in$index 0 $current" \
+                "Eout$index hold$index 0 in$index 0 1" \
+                "Vout$index out$index hold$index 0" \
+                "X$index in$index out$index vdd 0 $cell"
+        }
+        lappend control "let error$index = 100 * (i(Vout$index) / ($current * $b / $a) - 1)" \
+            "echo ratio_error_pct = \$&error$index"
+    }
+    lappend lines ".control" "op" {*}$control ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+build $env(KIT)
+quit -noprompt

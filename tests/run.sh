@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Own tests of the primitive library, one Magic run per kit
+set -u
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+for kit in "$@"; do
+    result=$(mktemp)
+    if ! KIT=$kit TEST_RESULT=$result magic -dnull -noconsole -norcfile tests/primitives.tcl > build/tests_$kit.txt 2>&1 || ! [ -s "$result" ]; then
+        echo "$kit: the test run stopped before its end"
+        tail -n 20 "build/tests_$kit.txt"
+        failed=$((failed + 1))
+    else
+        grep -E '^(FAIL|[a-z0-9]+: [0-9]+ cases)' "build/tests_$kit.txt"
+        read -r kit_passed kit_failed < "$result"
+        passed=$((passed + kit_passed))
+        failed=$((failed + kit_failed))
+    fi
+    rm -f "$result"
+done
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
