@@ -25,15 +25,7 @@ tests:
 
 # Both primitive configurations run side by side, one worker each
 signoff: build-all
-	@mkdir -p build/logs
-	@for kit in $(KITS); do \
-	    signoff run signoff/primitives_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1 & \
-	done; \
-	status=0; \
-	for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for kit in $(KITS); do cat build/logs/signoff_$$kit.txt; echo; done; \
-	for kit in $(KITS); do tail -n 1 build/logs/signoff_$$kit.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; done; \
-	exit $$status
+	scripts/signoff.sh $(KITS:%=signoff/primitives_%.toml)
 
 test: build-all
 	tests/run.sh $(KITS)

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Run signoff on the given configurations side by side, print each report,
+# and fail unless every last line is SIGNOFF PASS or SIGNOFF OPEN
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build/reports
+pids=()
+for config in "$@"; do
+    name=$(basename "$config" .toml)
+    signoff run "$config" > "build/reports/$name.txt" 2>&1 &
+    pids+=($!)
+done
+status=0
+for pid in "${pids[@]}"; do
+    wait "$pid" || status=1
+done
+for config in "$@"; do
+    name=$(basename "$config" .toml)
+    cat "build/reports/$name.txt"
+    echo
+    tail -n 1 "build/reports/$name.txt" | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1
+done
+exit $status
