@@ -25,6 +25,15 @@ The project needs the command `signoff`, which judges DRC, LVS, extraction, LEF 
 | `signoff/primitives_sky130.toml` | 20 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
 | `signoff/primitives_sg13g2.toml` | 20 test cells on SG13G2 | the same |
 
+The mirror bench (written by `scripts/build.tcl` into `build/KIT/benches/mirror.sp`) feeds each mirror test cell a reference current of 4 uA (NMOS) or 1.5 uA (PMOS) per square of reference finger, holds the output drain at the reference's own gate voltage, and prints `ratio_error_pct`, the output current against the drawn ratio times the input current. Each configuration also plants four faults, patches in `tests/faults/` that sign-off applies to a copy, and each must fail the mirror ratio row:
+
+| Fault | What it plants |
+|---|---|
+| `mirror_output_long` | output fingers drawn and written 10 % longer than asked |
+| `mirror_reference_long` | reference fingers drawn and written 10 % longer than asked |
+| `bench_ratio_low` | a bench that expects 5.5 % less output current, just past the upper limit |
+| `bench_ratio_high` | a bench that expects 6 % more output current, just past the lower limit |
+
 ## Layout
 
 | Path | Contents |
