@@ -12,7 +12,9 @@ set outfile $env(TEST_RESULT)
 # kit
 
 refuses kit_nokit {elan::use_kit nokit} "elan: unknown kit 'nokit'*"
-refuses kit_before_load {elan::mirror {type n w 1 l 0.5 ratio 1:2}} "*no kit loaded*"
+refuses kit_before_load_mirror {elan::mirror {type n w 1 l 0.5 ratio 1:2}} "*no kit loaded*"
+refuses kit_before_load_diode {elan::diode {type n w 1 l 0.5 fingers 2}} "*no kit loaded*"
+refuses kit_before_load_ring {elan::guard_ring {kind substrate box {0 0 3 3}}} "*no kit loaded*"
 refuses kit_garbled_name {elan::use_kit ../kit/sky130} "elan: unknown kit*"
 elan::use_kit $kit
 
@@ -45,10 +47,12 @@ foreach type {n p} {
         set base [set $primitive]
         foreach {key value} [list w [just_below $w_min] w [just_above $w_max] l [just_below $l_min] l [just_above $l_max]] {
             refuses_cleanly ${primitive}_${type}_${key}_$value [list elan::$primitive [dict replace $base $key $value]] \
-                "elan $primitive: parameter $key must be a number from * to *, got '$value'"
+                "elan $primitive: parameter $key must be a size in um on the 0.005 um grid from * to *, got '$value'"
         }
+        refuses_cleanly ${primitive}_${type}_w_off_grid [list elan::$primitive [dict replace $base w 1.002]] \
+            "elan $primitive: parameter w must be a size in um on the 0.005 um grid*, got '1.002'"
         refuses_cleanly ${primitive}_${type}_w_text [list elan::$primitive [dict replace $base w wide]] \
-            "elan $primitive: parameter w must be a number*"
+            "elan $primitive: parameter w must be a size in um*"
         refuses_cleanly ${primitive}_${type}_missing_l [list elan::$primitive [dict remove $base l]] \
             "elan $primitive: parameter l is missing"
     }

@@ -4,8 +4,8 @@ proc elan::diode {params} {
     set type [device_type diode $params]
     set p [parameters diode [list \
         {type enum {n p} {}} \
-        [list w real [size_range $type w] {}] \
-        [list l real [size_range $type l] {}] \
+        [list w size [size_range $type w] {}] \
+        [list l size [size_range $type l] {}] \
         {fingers int {1 16} {}} \
         {name name {} auto}] $params]
     dict with p {}

@@ -50,8 +50,8 @@ proc elan::device {type key} {
 
 # parameters
 
-# Each entry of spec is {name kind range default}; kind is one of enum, real,
-# int and ratio, and a default of "" makes the parameter required.
+# Each entry of spec is {name kind range default}; kind is one of enum, size, real,
+# int, ratio, name and box, and a default of "" makes the parameter required.
 proc elan::parameters {primitive spec params} {
     if {[catch {dict size $params}]} {
         error "elan $primitive: parameters must be a dict of name and value, got '$params'"
@@ -84,6 +84,15 @@ proc elan::check_value {primitive name kind range value} {
                 error "elan $primitive: parameter $name must be one of [join $range {, }], got '$value'"
             }
             return $value
+        }
+        size {
+            lassign $range low high
+            set words "a size in um on the 0.005 um grid from $low to $high"
+            if {![string is double -strict $value] || $value < $low - 1e-9 || $value > $high + 1e-9
+                || abs($value * 200.0 - round($value * 200.0)) > 1e-6} {
+                error "elan $primitive: parameter $name must be $words, got '$value'"
+            }
+            return [expr {round($value * 200.0) / 200.0}]
         }
         real - int {
             lassign $range low high
@@ -168,10 +177,6 @@ proc elan::size_range {type key} {
 
 proc elan::grid {value} {
     return [expr {round($value * 200.0)}]
-}
-
-proc elan::um {value} {
-    return [format %.3f [expr {$value}]]
 }
 
 proc elan::start_cell {name} {

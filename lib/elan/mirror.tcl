@@ -4,8 +4,8 @@ proc elan::mirror {params} {
     set type [device_type mirror $params]
     set p [parameters mirror [list \
         {type enum {n p} {}} \
-        [list w real [size_range $type w] {}] \
-        [list l real [size_range $type l] {}] \
+        [list w size [size_range $type w] {}] \
+        [list l size [size_range $type l] {}] \
         {ratio ratio {1 8} {}} \
         {dummies int {0 2} 1} \
         {name name {} auto}] $params]
