@@ -2,7 +2,7 @@ Design review
 =============
 
 This table holds the faults found in the plan before design work, DR-1 to DR-9 from the design review of the plan and SR-1 from a second review, with the fix for each and the test or run that covers it.
-Only the primitive library is being built now, so the amplifier faults are not yet covered and each row names the amplifier work that will cover it.
+The amplifier is not built yet, so its rows are not yet covered and each of them names the amplifier work that will cover it.
 
 .. list-table::
    :header-rows: 1
