@@ -58,3 +58,9 @@ dict set elan::kit devices {
     p {model sg13_lv_pmos w_min 0.30 w_max 4.0 l_min 0.13 l_max 2.0}
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%su l=%su ng=1}
+
+# Poly resistor: rppd with w, l and b
+dict set elan::kit resistor {
+    layer rppd
+    models {any rppd}
+}

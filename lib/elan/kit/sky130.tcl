@@ -58,3 +58,11 @@ dict set elan::kit devices {
     p {model sky130_fd_pr__pfet_01v8 w_min 0.42 w_max 4.0 l_min 0.15 l_max 2.0}
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%s l=%s}
+
+# Poly resistor: the fixed-width xhigh_po models, by drawn width in um
+dict set elan::kit resistor {
+    layer xpres
+    models {0.35 sky130_fd_pr__res_xhigh_po_0p35 0.69 sky130_fd_pr__res_xhigh_po_0p69
+            1.41 sky130_fd_pr__res_xhigh_po_1p41 2.85 sky130_fd_pr__res_xhigh_po_2p85
+            5.73 sky130_fd_pr__res_xhigh_po_5p73}
+}
