@@ -27,8 +27,7 @@ tests:
 signoff: build-all
 	scripts/signoff.sh $(KITS:%=signoff/primitives_%.toml)
 
-test: build-all
-	tests/run.sh $(KITS)
+test: build-all tests
 	$(MAKE) --no-print-directory signoff
 
 clean:

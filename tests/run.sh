@@ -2,6 +2,7 @@
 # Own tests of the primitive library, one Magic run per kit
 set -u
 cd "$(dirname "$0")/.."
+mkdir -p build
 passed=0
 failed=0
 for kit in "$@"; do
