@@ -14,6 +14,20 @@ proc primitive_cells {} {
             tc_diode_${type}_mid diode [list type $type w 2.0 l 1.0 fingers 8] \
             tc_diode_${type}_max diode [list type $type w $w_max l $l_max fingers 16]
     }
+    set widths [elan::resistor widths]
+    set w_min [lindex $widths 0]
+    set w_max [lindex $widths end]
+    set w_mid [expr {[elan::resistor width_kind] eq "choice" ? [lindex $widths [expr {[llength $widths] / 2}]] : 2.0}]
+    lassign [elan::resistor body] body_min body_max
+    # values rounded to 100 Ohm, so that the body length is solved and snapped
+    set mid_value [expr {round(4 * [elan::strip_value $w_mid 2.0] / 100) * 100}]
+    set odd_value [expr {round(3 * [elan::strip_value $w_min 5.0] / 100) * 100}]
+    lappend cells \
+        tc_polyres_min polyres [list w $w_min segments 1 squares [expr {$body_min / $w_min}]] \
+        tc_polyres_mid polyres [list w $w_mid segments 4 value $mid_value] \
+        tc_polyres_odd polyres [list w $w_min segments 3 value $odd_value] \
+        tc_polyres_max polyres [list w $w_max segments 16 squares [expr {16 * $body_max / $w_max}]]
+
     # each ring holds the smallest diode that its kind can tie, and the
     # largest ring keeps it within the kits' latch-up distance of a tap
     foreach kind {substrate well} {

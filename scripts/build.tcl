@@ -14,7 +14,7 @@ proc build {kit} {
         file mkdir [file join $out $folder]
     }
 
-    set mirrors {}
+    set measured {}
     foreach {name primitive params} [primitive_cells] {
         if {$primitive eq "guard_ring"} {
             set type [expr {[dict get $params kind] eq "substrate" ? "n" : "p"}]
@@ -25,16 +25,23 @@ proc build {kit} {
         } else {
             set inner [elan::$primitive $params]
             set cell [elan::wrap $name $inner]
-            if {$primitive eq "mirror"} {
-                lappend mirrors $name [dict get $inner params]
-            }
+            dict lappend measured $primitive $name [dict get $inner params]
         }
         load $name
         gds write [file join $out gds $name.gds]
         lef write [file join $out lef $name.lef]
         write_file [file join $out spice $name.spice] "* $name, written by scripts/build.tcl\n[dict get $cell spice]"
     }
-    write_file [file join $out benches mirror.sp] [mirror_bench $kit $mirrors]
+    if {[dict exists $elan::kit gds_post]} {
+        if {![info exists ::env(PYTHON_EXE)]} {
+            error "build: PYTHON_EXE must name the Python with the klayout module"
+        }
+        set script [file join $root scripts [dict get $elan::kit gds_post].py]
+        exec $::env(PYTHON_EXE) $script {*}[glob [file join $out gds *.gds]]
+    }
+    foreach primitive {mirror polyres} {
+        write_file [file join $out benches $primitive.sp] [${primitive}_bench $kit [dict get $measured $primitive]]
+    }
 }
 
 proc write_file {path text} {
@@ -69,6 +76,22 @@ proc mirror_bench {kit mirrors} {
         }
         lappend control "let error$index = 100 * (i(Vout$index) / ($current * $b / $a) - 1)" \
             "echo ratio_error_pct = \$&error$index"
+    }
+    lappend lines ".control" "op" {*}$control ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# One deck for all resistor test cells: 0.1 V across each, the value from
+# the current, against the value it was drawn for
+proc polyres_bench {kit resistors} {
+    set lines [list "* resistor value bench for $kit, written by scripts/build.tcl"]
+    set control {}
+    set index 0
+    foreach {cell params} $resistors {
+        incr index
+        lappend lines "Va$index a$index 0 0.1" "X$index a$index 0 0 $cell"
+        lappend control "let error$index = 100 * (0.1 / (-i(Va$index)) / [format %.6g [dict get $params value]] - 1)" \
+            "echo error_pct = \$&error$index"
     }
     lappend lines ".control" "op" {*}$control ".endc" ".end"
     return "[join $lines \n]\n"

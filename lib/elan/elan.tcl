@@ -50,8 +50,8 @@ proc elan::device {type key} {
 
 # parameters
 
-# Each entry of spec is {name kind range default}; kind is one of enum, size, real,
-# int, ratio, name and box, and a default of "" makes the parameter required.
+# Each entry of spec is {name kind range default}; kind is one of enum, choice,
+# size, real, int, ratio, name and box, and a default of "" makes the parameter required.
 proc elan::parameters {primitive spec params} {
     if {[catch {dict size $params}]} {
         error "elan $primitive: parameters must be a dict of name and value, got '$params'"
@@ -93,6 +93,14 @@ proc elan::check_value {primitive name kind range value} {
                 error "elan $primitive: parameter $name must be $words, got '$value'"
             }
             return [expr {round($value * 200.0) / 200.0}]
+        }
+        choice {
+            foreach allowed $range {
+                if {[string is double -strict $value] && abs($value - $allowed) < 1e-9} {
+                    return $allowed
+                }
+            }
+            error "elan $primitive: parameter $name must be one of [join $range {, }], got '$value'"
         }
         real - int {
             lassign $range low high
@@ -160,12 +168,13 @@ proc elan::tag {value} {
     return [string map {. p} [format %g $value]]
 }
 
-# The dict that every primitive returns
-proc elan::result {name params pins lines} {
-    set ports [lmap pin $pins {lindex $pin 0}]
+# The dict that every primitive returns. Ports with no pin of their own
+# (the substrate under a resistor) follow the pins.
+proc elan::result {name params pins lines {unpinned {}}} {
+    set ports [concat [lmap pin $pins {lindex $pin 0}] $unpinned]
     set text [join [list ".subckt $name [join $ports]" {*}$lines ".ends $name"] \n]
     dict set params name $name
-    return [dict create name $name bbox [extent] pins $pins spice "$text\n" params $params]
+    return [dict create name $name bbox [extent] pins $pins ports $ports spice "$text\n" params $params]
 }
 
 # The legal range of a device size on the loaded kit

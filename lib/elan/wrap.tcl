@@ -6,8 +6,8 @@
 # subcircuit it uses.
 proc elan::wrap {name inner {box ""}} {
     set spice [dict get $inner spice]
-    set type [dict get $inner params type]
-    set space [rule ring_space_$type]
+    set type [expr {[dict exists $inner params type] ? [dict get $inner params type] : "n"}]
+    set space [rule [expr {[dict exists $inner space] ? [dict get $inner space] : "ring_space_$type"}]]
     lassign [dict get $inner bbox] x1 y1 x2 y2
     if {$box eq ""} {
         set side [lindex $elan::ring_sides 0]
@@ -59,7 +59,7 @@ proc elan::wrap {name inner {box ""}} {
 
     set ports [lmap pin $pins {lindex $pin 0}]
     append spice ".subckt $name [join $ports]\n"
-    set inner_ports [lmap pin [dict get $inner pins] {lindex $pin 0}]
+    set inner_ports [dict get $inner ports]
     append spice "X1 [join $inner_ports] [dict get $inner name]\n"
     set index 1
     foreach ring $rings {

@@ -14,6 +14,7 @@ dict set elan::kit layers {
     ptap psd        ntap nsd
     ptapc psc       ntapc nsc
     nwell nwell
+    rbody pres      rhead poly
     m0 metal1       v0 via1        m1 metal2
 }
 dict set elan::kit labels {m0 metal1 m1 metal2}
@@ -50,6 +51,7 @@ dict set elan::kit rules {
     ring_space_n 0.30
     ring_space_p 0.30
     well_ring_space 0.24
+    ring_space_r 0.55
 }
 
 # Devices and their legal drawn sizes in um
@@ -59,8 +61,26 @@ dict set elan::kit devices {
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%su l=%su ng=1}
 
-# Poly resistor: rppd with w, l and b
+# Magic writes no EXTBlock (111/0) over rppd, so the build adds it
+dict set elan::kit gds_post extblock
+
+# Poly resistor: rppd strips with one contact row at each end, exactly
+# 0.20 um from the salicide block (Rppd.c), which Magic draws over the body
+# only. The value is the model's sheet and end resistance at its nominal
+# corner (@w drawn width, @l body length); the model widens the body by
+# 0.006 um twice, in the subcircuit and in r3_cmc's xw.
 dict set elan::kit resistor {
-    layer rppd
-    models {any rppd}
+    body_layer rbody
+    head_layer rhead
+    head_length 0.43
+    contact {pc 0.20 0.36 0.07}
+    cover {0.135 0.425}
+    space 0.18
+    body {0.5 20}
+    width_kind size
+    widths {0.5 4.0}
+    models {* rppd}
+    format {XR%1$d %2$s %3$s %4$s %5$s w=%6$su l=%7$su b=0}
+    model_l {@body}
+    value {260.0 * @l / (@w + 0.012) + 2 * 35.0 / @w}
 }

@@ -14,6 +14,7 @@ dict set elan::kit layers {
     ptap psd        ntap nsd
     ptapc psc       ntapc nsc
     nwell nwell
+    rbody xpres     rhead xpc
     m0 li           v0 mcon        m1 metal1
 }
 dict set elan::kit labels {m0 li m1 metal1}
@@ -50,6 +51,7 @@ dict set elan::kit rules {
     ring_space_n 0.27
     ring_space_p 0.30
     well_ring_space 0.13
+    ring_space_r 0.48
 }
 
 # Devices and their legal drawn sizes in um
@@ -59,10 +61,25 @@ dict set elan::kit devices {
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%s l=%s}
 
-# Poly resistor: the fixed-width xhigh_po models, by drawn width in um
+# Poly resistor: the fixed-width xhigh_po models, by drawn width in um. The
+# value is the model file's head and body expression at its nominal corner
+# (@w drawn width, @l model length), and Magic extracts l as the drawn body
+# plus 0.16 um.
 dict set elan::kit resistor {
-    layer xpres
+    body_layer rbody
+    head_layer rhead
+    head_length 2.16
+    contact {}
+    cover {0 2.16}
+    space 0.21
+    body {0.5 20}
+    width_kind choice
+    widths {0.35 0.69 1.41 2.85 5.73}
     models {0.35 sky130_fd_pr__res_xhigh_po_0p35 0.69 sky130_fd_pr__res_xhigh_po_0p69
             1.41 sky130_fd_pr__res_xhigh_po_1p41 2.85 sky130_fd_pr__res_xhigh_po_2p85
             5.73 sky130_fd_pr__res_xhigh_po_5p73}
+    format {XR%1$d %2$s %3$s %4$s %5$s l=%7$s}
+    model_l {@body + 0.16}
+    value {2 * 188.2 / (@w - 0.056 - 0.0672 * max(0.69 - @w, 0) + 1.41)
+           + 2000.0 * (@l - 0.0592) / (@w - 0.056 - 0.0672 * max(0.69 - @w, 0))}
 }
