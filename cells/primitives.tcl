@@ -28,6 +28,19 @@ proc primitive_cells {} {
         tc_polyres_odd polyres [list w $w_min segments 3 value $odd_value] \
         tc_polyres_max polyres [list w $w_max segments 16 squares [expr {16 * $body_max / $w_max}]]
 
+    # active inductors: Rg at the low end, a few squares, and the high end of its range
+    set rg_low [expr {ceil([elan::strip_value $w_min $body_min] / 100) * 100}]
+    set rg_mid [expr {round([elan::strip_value $w_min 2.0] / 100) * 100}]
+    set rg_high [expr {floor(16 * [elan::strip_value $w_min $body_max] / 100) * 100}]
+    foreach type {n p} {
+        lassign [elan::size_range $type w] mos_w_min mos_w_max
+        lassign [elan::size_range $type l] l_min l_max
+        lappend cells \
+            tc_inductor_${type}_min active_inductor [list type $type w $mos_w_min l $l_min fingers 1 rg $rg_low] \
+            tc_inductor_${type}_mid active_inductor [list type $type w 2.0 l 0.5 fingers 4 rg $rg_mid rg_segments 1] \
+            tc_inductor_${type}_max active_inductor [list type $type w $mos_w_max l $l_max fingers 16 rg $rg_high rg_segments 16]
+    }
+
     # each ring holds the smallest diode that its kind can tie, and the
     # largest ring keeps it within the kits' latch-up distance of a tap
     foreach kind {substrate well} {

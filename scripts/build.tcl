@@ -39,7 +39,7 @@ proc build {kit} {
         set script [file join $root scripts [dict get $elan::kit gds_post].py]
         exec $::env(PYTHON_EXE) $script {*}[glob [file join $out gds *.gds]]
     }
-    foreach primitive {mirror polyres} {
+    foreach primitive {mirror polyres active_inductor} {
         write_file [file join $out benches $primitive.sp] [${primitive}_bench $kit [dict get $measured $primitive]]
     }
 }
@@ -94,6 +94,35 @@ proc polyres_bench {kit resistors} {
             "echo error_pct = \$&error$index"
     }
     lappend lines ".control" "op" {*}$control ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# One deck for all active inductor test cells. Each takes a bias current set
+# by its finger count and W/L, and 1 A of AC into its drain, so that the drain
+# voltage is its impedance.
+proc active_inductor_bench {kit inductors} {
+    set band [dict get $elan::kit band]
+    set lines [list "* active inductor bench for $kit, written by scripts/build.tcl" \
+        "Vdd vdd 0 {vdd}"]
+    set control {}
+    set index 0
+    foreach {cell params} $inductors {
+        incr index
+        dict with params {}
+        set density [expr {$type eq "n" ? 10e-6 : 4e-6}]
+        set current [format %.4g [expr {$fingers * $w / $l * $density}]]
+        if {$type eq "n"} {
+            lappend lines "Ib$index vdd d$index $current" "X$index d$index 0 $cell"
+        } else {
+            lappend lines "Ib$index d$index 0 $current" "X$index d$index vdd 0 $cell"
+        }
+        lappend lines "Iac$index 0 d$index dc 0 ac 1"
+        lappend control "meas ac low$index find vm(d$index) at=10e6" \
+            "meas ac high$index find vm(d$index) at=$band" \
+            "let rise$index = 20 * log10(high$index / low$index)" \
+            "echo rise_db = \$&rise$index"
+    }
+    lappend lines ".control" "ac dec 100 1e6 1e11" {*}$control ".endc" ".end"
     return "[join $lines \n]\n"
 }
 

@@ -122,8 +122,10 @@ proc elan::draw_row {type w l gates regions nets} {
         paint_box poly $x1 $bottom $x2 [expr {$w + [rule poly_endcap]}]
     }
 
-    # gate bar with a contact under every A finger
+    # gate bar with a contact under every A finger, or under every B finger
+    # where no device is diode-connected
     set active [lsearch -all -not $gates D]
+    set contacted [expr {"A" in $gates ? "A" : "B"}]
     set first [lindex $gate_x [lindex $active 0] 0]
     set final [lindex $gate_x [lindex $active end] 1]
     set bar_left $first
@@ -131,7 +133,7 @@ proc elan::draw_row {type w l gates regions nets} {
     set m0_left {}
     set m0_right {}
     set contacts {}
-    foreach index [lsearch -all $gates A] {
+    foreach index [lsearch -all $gates $contacted] {
         lassign [lindex $gate_x $index] x1 x2
         set middle [expr {($x1 + $x2) / 2}]
         set cx1 [expr {$middle - $c / 2}]
@@ -204,8 +206,11 @@ proc elan::draw_row {type w l gates regions nets} {
         paint_box m0 $x1 $bottom $x2 $top
     }
 
-    # tracks
+    # tracks, and the bar itself as the gate pin where no drain joins it
     set pins {}
+    if {$gate_vias eq ""} {
+        lappend pins [pin [dict get $nets DA] input m0 [list $g_left [expr {$y_bar - $half_bar}] $g_right [expr {$y_bar + $half_bar}]]]
+    }
     foreach {net vias y} [list G $gate_vias $y_bar DB $out_vias [expr {$has_out ? $y_out : 0}] S $rail_vias $y_rail] {
         if {$vias eq ""} {
             continue

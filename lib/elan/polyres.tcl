@@ -27,6 +27,7 @@ proc elan::polyres {params} {
     set p [parameters polyres [list \
         [list w [resistor width_kind] [resistor widths] {}] \
         [list segments int $elan::polyres_segments 1] \
+        {pin_layer enum {m1 m0} m1} \
         {value real {0 1e12} 0} \
         {squares real {0 1e12} 0} \
         {name name {} auto}] $params]
@@ -57,7 +58,7 @@ proc elan::polyres {params} {
         set value $drawn
     }
     if {$name eq "auto"} {
-        set name [format "polyres_w%s_b%s_s%d" [tag $w] [tag $body] $segments]
+        set name [format "polyres_w%s_b%s_s%d%s" [tag $w] [tag $body] $segments [expr {$pin_layer eq "m0" ? "_m0" : ""}]]
     }
     dict set p value $value
     dict set p drawn $drawn
@@ -65,7 +66,7 @@ proc elan::polyres {params} {
     dict set p squares [expr {$segments * $body / $w}]
 
     start_cell $name
-    set pins [draw_strips $w $body $segments]
+    set pins [draw_strips $w $body $segments $pin_layer]
     finish_cell $pins
     set lines {}
     set l [format %g [expr [string map [list @body $body] [resistor model_l]]]]
@@ -82,8 +83,9 @@ proc elan::polyres {params} {
 }
 
 # Strips side by side along x, each with a head at both ends, joined
-# alternately at the top and the bottom. Returns the pins A and B.
-proc elan::draw_strips {w body segments} {
+# alternately at the top and the bottom. Returns the pins A and B, on the
+# cover metal of the free heads or on a track-metal pad above each.
+proc elan::draw_strips {w body segments pin_layer} {
     set head [resistor head_length]
     set space [resistor space]
     lassign [resistor cover] cover_from cover_to
@@ -121,11 +123,15 @@ proc elan::draw_strips {w body segments} {
         }
     }
 
-    # pins on the track metal over the free heads
+    # pins over the free heads
     set pins {}
     set last [expr {$segments - 1}]
     set ends [list A [lindex $lefts 0] $bottom_cover B [lindex $lefts end] [expr {$last % 2 ? $bottom_cover : $top_cover}]]
     foreach {net x1 cover} $ends {
+        if {$pin_layer eq "m0"} {
+            lappend pins [pin $net inout m0 [list $x1 [lindex $cover 0] [expr {$x1 + $w}] [lindex $cover 1]]]
+            continue
+        }
         set middle [expr {$x1 + $w / 2}]
         set y [expr {([lindex $cover 0] + [lindex $cover 1]) / 2}]
         paint_box v0 [expr {$middle - $v0 / 2}] [expr {$y - $v0 / 2}] [expr {$middle + $v0 / 2}] [expr {$y + $v0 / 2}]

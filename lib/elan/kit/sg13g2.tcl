@@ -5,6 +5,7 @@ scalegrid 1 2
 
 dict set elan::kit name sg13g2
 dict set elan::kit vdd 1.2
+dict set elan::kit band 5e9
 
 # Magic layer names
 dict set elan::kit layers {
@@ -52,6 +53,7 @@ dict set elan::kit rules {
     ring_space_p 0.30
     well_ring_space 0.24
     ring_space_r 0.55
+    res_space 0.70
 }
 
 # Devices and their legal drawn sizes in um

@@ -5,6 +5,7 @@ scalegrid 1 2
 
 dict set elan::kit name sky130
 dict set elan::kit vdd 1.8
+dict set elan::kit band 1.5e9
 
 # Magic layer names
 dict set elan::kit layers {
@@ -19,7 +20,9 @@ dict set elan::kit layers {
 }
 dict set elan::kit labels {m0 li m1 metal1}
 
-# Drawing rules in um
+# Drawing rules in um. A narrow xhigh_po strip gets an implant 1.27 um wide,
+# so ring_space_r and res_space keep it 0.785 um from N+ diffusion (Magic's
+# rpm.3 + rpm.6 + nsd.5a), not the 0.525 um of a wide one.
 dict set elan::kit rules {
     contact 0.17
     contact_space 0.17
@@ -51,7 +54,8 @@ dict set elan::kit rules {
     ring_space_n 0.27
     ring_space_p 0.30
     well_ring_space 0.13
-    ring_space_r 0.48
+    ring_space_r 0.785
+    res_space 0.785
 }
 
 # Devices and their legal drawn sizes in um
