@@ -20,7 +20,7 @@ build/%/built: $(LIBRARY)
 
 build-all: $(KITS:%=build/%/built)
 
-tests:
+tests: build-all
 	tests/run.sh $(KITS)
 
 # Both primitive configurations run side by side, one worker each

@@ -10,7 +10,7 @@ namespace eval ngspice {
             lib {{ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt}
                  {ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ}
                  {ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}}
-            osdi {psp103.osdi r3_cmc.osdi}
+            osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi}
         }
     }
     variable vdd {sky130 1.8 sg13g2 1.2}
@@ -51,7 +51,7 @@ proc ngspice::figures {text} {
     set figures {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp -nocase {^(error|fatal)|could not find|simulation\(s\) aborted|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^(error|fatal)\M|could not find|simulation\(s\) aborted|timestep too small|gmin stepping failed|source stepping failed} $line]} {
             error "ngspice: the run failed: $line"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {

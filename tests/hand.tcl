@@ -40,8 +40,8 @@ proc agrees {measured expected tolerance} {
     return [expr {abs($measured / $expected - 1) <= $tolerance}]
 }
 
-foreach file [lsort [glob -nocomplain [file join $root tests hand_*.tcl]]] {
-    source $file
+foreach primitive {ngspice polyres active_inductor} {
+    source [file join $root tests hand_$primitive.tcl]
 }
 
 lassign [harness::report "$kit hand calculations:"] passed failed

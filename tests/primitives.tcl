@@ -15,6 +15,8 @@ refuses kit_nokit {elan::use_kit nokit} "elan: unknown kit 'nokit'*"
 refuses kit_before_load_mirror {elan::mirror {type n w 1 l 0.5 ratio 1:2}} "*no kit loaded*"
 refuses kit_before_load_diode {elan::diode {type n w 1 l 0.5 fingers 2}} "*no kit loaded*"
 refuses kit_before_load_ring {elan::guard_ring {kind substrate box {0 0 3 3}}} "*no kit loaded*"
+refuses kit_before_load_polyres {elan::polyres {w 0.5 squares 4}} "*no kit loaded*"
+refuses kit_before_load_inductor {elan::active_inductor {type p w 1 l 0.5 fingers 2 rg 1000}} "*no kit loaded*"
 refuses kit_garbled_name {elan::use_kit ../kit/sky130} "elan: unknown kit*"
 elan::use_kit $kit
 
@@ -202,6 +204,9 @@ foreach kind {substrate well} {
         expr {$x1 < 0 && $y1 < 0 && $x2 > 3 && $y2 > 4}
     } 1
 }
+
+source [file join $root tests polyres.tcl]
+source [file join $root tests active_inductor.tcl]
 
 set counts [harness::report "$kit:"]
 set channel [open $outfile w]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Own tests of the primitive library, one Magic run per kit
+# Own tests of the primitive library: one Magic run and one hand-calculation run per kit
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
@@ -18,6 +18,20 @@ for kit in "$@"; do
         failed=$((failed + kit_failed))
     fi
     rm -f "$result"
+
+    # hand calculations need the kit's build
+    tclsh tests/hand.tcl "$kit" > "build/hand_$kit.txt" 2>&1
+    counts=$(grep -E '^RESULT [0-9]+ [0-9]+$' "build/hand_$kit.txt")
+    if [ -z "$counts" ]; then
+        echo "$kit: the hand calculations stopped before their end"
+        tail -n 20 "build/hand_$kit.txt"
+        failed=$((failed + 1))
+    else
+        grep -E '^(FAIL|[a-z0-9]+ hand calculations:)' "build/hand_$kit.txt"
+        read -r _ kit_passed kit_failed <<< "$counts"
+        passed=$((passed + kit_passed))
+        failed=$((failed + kit_failed))
+    fi
 done
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -19,6 +19,7 @@ proc elan::active_inductor {params} {
     if {[catch {polyres $rg_params} resistor]} {
         error [string map {"elan polyres: parameter value" "elan active_inductor: parameter rg"} $resistor]
     }
+    dict set p rg_drawn [dict get $resistor params drawn]
     if {$name eq "auto"} {
         set name [format "inductor_%s_w%s_l%s_f%d_rg%s" $type [tag $w] [tag $l] $fingers [tag [expr {round($rg)}]]]
     }

@@ -49,7 +49,7 @@ proc elan::polyres {params} {
         set body [expr {$body_min + ($value / $segments - $at_min) / $slope}]
     }
     if {$asked < $low * (1 - 1e-9) || $asked > $high * (1 + 1e-9)} {
-        error [format "elan polyres: parameter %s must be a number from %.4g to %.4g for w %g and %d segments, got '%s'" \
+        error [format "elan polyres: parameter %s must be a number from %.4g to %.4g for w %g and segments %d, got '%s'" \
             $given $low $high $w $segments [dict get $params $given]]
     }
     set body [expr {min($body_max, max($body_min, round($body * 200.0) / 200.0))}]
