@@ -94,4 +94,5 @@ foreach {label params} [list \
     check inductor_${label}_rg_segments {llength [spice_devices $resistor]} [dict get $drawn rg_segments]
     check inductor_${label}_rg_value {expr {abs([dict get $drawn rg_drawn] / [dict get $params rg] - 1) < 0.005}} 1
     check inductor_${label}_cell_exists {cellname list exists [dict get $result name]} [dict get $result name]
+    check inductor_${label}_rg_as_drawn {resistor_sizes [extracted [dict get $result name]]} [resistor_sizes $spice]
 }

@@ -42,8 +42,8 @@ proc hand_resistance {strips} {
     return $total
 }
 
-# The resistance that the bench measured for a cell: the drawn value in its
-# deck times one plus the printed error
+# The value a cell was drawn for, from the bench deck, and the resistance
+# the bench measured: that value times one plus the printed error
 proc bench_resistance {cell figures} {
     set deck [bench_deck polyres]
     if {![regexp "X(\\d+) \\S+ \\S+ \\S+ $cell\\n" $deck -> index]} {
@@ -51,14 +51,19 @@ proc bench_resistance {cell figures} {
     }
     regexp "let error$index = 100 \\* \\(0.1 / \\(-i\\(Va$index\\)\\) / (\\S+) - 1\\)" $deck -> drawn
     set error [lindex [dict get $figures error_pct] [expr {$index - 1}]]
-    return [expr {$drawn * (1 + $error / 100.0)}]
+    return [list $drawn [expr {$drawn * (1 + $error / 100.0)}]]
 }
 
+# The hand value is held both to what the bench measured and to the value
+# the strips were drawn for, so that a wrong value expression in a kit file
+# fails too
 set figures [run_bench polyres]
-set measured [bench_resistance tc_polyres_mid $figures]
-set hand [hand_resistance [strips tc_polyres_mid]]
-check hand_polyres_mid {agrees $measured $hand 0.05} 1
-check hand_polyres_mid_doubled {agrees $measured [expr {2 * $hand}] 0.05} 0
-check hand_polyres_min {agrees [bench_resistance tc_polyres_min $figures] [hand_resistance [strips tc_polyres_min]] 0.05} 1
+foreach cell {tc_polyres_mid tc_polyres_min} {
+    lassign [bench_resistance $cell $figures] drawn measured
+    set hand [hand_resistance [strips $cell]]
+    check hand_${cell}_measured {agrees $measured $hand 0.05} 1
+    check hand_${cell}_drawn {agrees $drawn $hand 0.05} 1
+    check hand_${cell}_doubled {agrees $measured [expr {2 * $hand}] 0.05} 0
+}
 refuses hand_polyres_no_cell {bench_resistance tc_polyres_none $figures} "the polyres bench holds no tc_polyres_none"
 refuses hand_polyres_no_strip {strips tc_ring_substrate_min} "no resistor strip in the schematic*"

@@ -92,6 +92,7 @@ foreach {label params} [list \
     check polyres_${label}_drawn {format %.6g [dict get $drawn drawn]} \
         [format %.6g [expr {$segments * [elan::strip_value [dict get $params w] [dict get $drawn body]]}]]
     check polyres_${label}_cell_exists {cellname list exists [dict get $result name]} [dict get $result name]
+    check polyres_${label}_as_drawn {resistor_sizes [extracted [dict get $result name]]} [resistor_sizes [dict get $result spice]]
     if {[dict exists $params value]} {
         check polyres_${label}_value_kept {dict get $drawn value} [dict get $params value]
         check polyres_${label}_within_snap {expr {abs([dict get $drawn drawn] / [dict get $params value] - 1) < 0.005}} 1

@@ -205,6 +205,46 @@ foreach kind {substrate well} {
     } 1
 }
 
+# Resistors of a netlist as sorted "model l w" entries, sizes in um
+proc resistor_sizes {text} {
+    set sizes {}
+    foreach line [split $text \n] {
+        if {![string match X* $line] || ![regexp {\s(\S*__res_\S*|rppd)\s} $line -> model]} {
+            continue
+        }
+        set entry [list $model]
+        foreach key {l w} {
+            if {[regexp "\\s$key=(\[0-9.e+-\]+)(u?)" $line -> value unit]} {
+                lappend entry [format %.4f $value]
+            } else {
+                lappend entry -
+            }
+        }
+        lappend sizes $entry
+    }
+    return [lsort $sizes]
+}
+
+# The devices that Magic extracts from a drawn cell, flattened
+proc extracted {cell} {
+    global root kit
+    set folder [file join $root build $kit extract]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    load $cell
+    select top cell
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice -o $cell.spice
+    cd $here
+    set channel [open [file join $folder $cell.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 source [file join $root tests polyres.tcl]
 source [file join $root tests active_inductor.tcl]
 

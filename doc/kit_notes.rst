@@ -1,0 +1,60 @@
+Kit and tool notes
+==================
+
+These are the traps we met in the kits and tools while drawing and checking the primitives.
+Each one cost a failed run, so check here before working around something that looks wrong.
+
+Magic
+-----
+
+* ``box values`` takes snap units. After ``scalegrid 1 2`` we set ``snap internal``, or every coordinate doubles.
+  A doubled layout still passes DRC, and only LVS shows W and L at twice the schematic's values.
+* ``port make N input`` reads the word after the index as a label position, not a direction.
+  It prints a complaint and still returns OK. We use ``port make N``, then ``port NAME class`` and ``use``.
+* Painting a wider layer over a Magic contact type does not move the contact.
+  To make a strip longer, move the contact (on SKY130 the ``xpc`` head of a resistor) rather than painting the body over it.
+* A hierarchical extraction of a cell whose subcell holds a poly resistor names the resistor's bulk ``SUB``, even where the parent paints an n-well over it.
+  The flattened extraction of the test cell (the one sign-off makes) gives the well's net.
+
+SKY130
+------
+
+* The directional enclosures li.5 and the metal enclosures of vias fail at the corners of a guard ring when the contact and via bands run through the corners, so the bands stop short of them.
+* Magic's latch-up rules (LU.2, LU.3 at 15 um) fail a large ring around one small device, so the guard ring's inner box is at most 25 um.
+* Magic extracts a ``res_xhigh_po`` strip with ``l`` equal to the drawn body plus 0.16 um, and the subcircuit must say the same.
+  The model then takes 0.0592 um off that length and 0.056 um off the width, and another 0.0672 um off widths under 0.69 um.
+  A 0.35 um strip with a 0.5 um body is therefore 4.65 kOhm, about half again what 2 kOhm per square times body over width gives.
+* The implant around a narrow ``xhigh_po`` strip is widened to 1.27 um, so Magic's rule rpm.3 + rpm.6 + nsd.5a needs 0.785 um from the strip to N+ diffusion, not the 0.525 um that its message names.
+  The KLayout deck does not flag this, so only Magic's DRC catches it.
+* The fixed-width ``res_xhigh_po`` models move about 15 % at the ``res`` corners (``polyres.error_pct`` from -15.6 to +15.0 % in the sign-off run of this issue).
+
+SG13G2
+------
+
+* Magic's via1 is drawn 0.20 um (cut plus Metal2 enclosure), so the enclosure rules count from the drawn via.
+* The latch-up rules LU.a and LU.b fail a ring of more than about 20 um around one small device, and pSD.l (enclosed area 0.25 um2) fails rings under about 1 um inside.
+* Metal1 has a minimum area of 0.09 um2 (M1.d), and substrate-tie contacts must lie no more than 6 um apart along a ring (LU.d1).
+* Magic writes the body of an rppd strip as PolyRes (128/0) and its heads as GatPoly (5/0), but leaves out EXTBlock (111/0), although its tech file defines that layer.
+  Without it the LVS extraction finds no resistor at all. ``scripts/extblock.py`` adds EXTBlock over each strip, 0.18 um outside its poly (Rppd.d), after Magic writes the GDS.
+* Magic's SalBlock over rppd covers the body only, and rule Rppd.c wants every contact exactly 0.20 um from it (no nearer and no farther).
+  Each head therefore carries one row of contacts 0.20 um from the body.
+* The rppd model widens the strip by 0.006 um twice, once in the subcircuit and again through ``xw`` of ``r3_cmc``, so the body resistance is 260 Ohm per square over ``w + 0.012`` um, with 35 Ohm um over ``w`` for each head.
+* In ngspice, load ``psp103_nqs.osdi`` as well as ``psp103.osdi``, or every MOS model card warns about the unknown type ``pspnqs103va``.
+* The operating point of a long series chain of rppd strips can start from a singular matrix (``check node ...``) and then converge by gmin stepping.
+  Our ngspice runner accepts that warning, but fails a run where gmin or source stepping fails.
+
+ngspice and the models
+----------------------
+
+* BSIM4 (SKY130) and PSP (SG13G2) both give a large drain-to-gate transcapacitance (``cdg`` about a third of ``cgg``).
+  The textbook impedance of a gate-resistor active inductor, (1 + s Rg Cgs) / (gm + s Cgs), reads 20 to 30 % under the simulated rise.
+  Taking (1 + s Rg Cgg) / (gm + gds + s (Cgg - Cdg)) brings it within about 12 % at the middle test cells.
+  Neither holds for the largest test cell, whose 2.4 MOhm (SKY130) or 165 kOhm (SG13G2) strip has enough capacitance of its own to set the response.
+* Tcl's ``auto_execok`` keeps its answer, so a test that hides ngspice from PATH must clear ``auto_execs`` first.
+
+Sign-off
+--------
+
+* ``signoff`` needs ``PYTHON_EXE`` for the KLayout DRC. Without it the run crashes, leaves ``drc.traceback``, and the next run refuses the folder as holding files it did not write.
+* Its LVS refuses a cell whose schematic holds no device, so a bare guard ring cannot be a test cell; each ring test cell holds the smallest diode of its kind.
+* Its LVS leaves resistor bodies out of the comparison, so our own tests compare the resistors that Magic extracts from each drawn polyres and active inductor with the subcircuit (``*_as_drawn`` cases), and the fault ``polyres_strip_long`` shows that they catch a strip drawn 0.1 um long.
