@@ -26,8 +26,10 @@ dict set elan::kit rules {
     contact_space 0.18
     contact_gate 0.11
     diff_enclosure 0.07
+    diff_space 0.21
     diff_end 0.34
     poly_space 0.18
+    poly_diff_space 0.07
     poly_endcap 0.18
     poly_contact_enclosure 0.07
     poly_contact_end 0.07
@@ -47,8 +49,10 @@ dict set elan::kit rules {
     m1_via_end 0.045
     m1_area 0.144
     nwell_pdiff 0.31
+    nwell_ndiff 0.31
     nwell_ntap 0.24
     tap_width 0.36
+    tap_gate_space 0.33
     ring_space_n 0.30
     ring_space_p 0.30
     well_ring_space 0.24

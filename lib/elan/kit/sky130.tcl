@@ -28,8 +28,10 @@ dict set elan::kit rules {
     contact_space 0.17
     contact_gate 0.055
     diff_enclosure 0.06
+    diff_space 0.27
     diff_end 0.285
     poly_space 0.21
+    poly_diff_space 0.075
     poly_endcap 0.13
     poly_contact_enclosure 0.05
     poly_contact_end 0.08
@@ -49,8 +51,10 @@ dict set elan::kit rules {
     m1_via_end 0.06
     m1_area 0.083
     nwell_pdiff 0.18
+    nwell_ndiff 0.34
     nwell_ntap 0.18
     tap_width 0.41
+    tap_gate_space 0.27
     ring_space_n 0.27
     ring_space_p 0.30
     well_ring_space 0.13
