@@ -6,8 +6,11 @@
 # subcircuit it uses.
 proc elan::wrap {name inner {box ""}} {
     set spice [dict get $inner spice]
+    # A primitive without a type holds any n-well it has inside its bbox and
+    # taps it itself, so it gets the substrate ring alone at the p spacing
     set type [expr {[dict exists $inner params type] ? [dict get $inner params type] : "n"}]
-    set space [rule [expr {[dict exists $inner space] ? [dict get $inner space] : "ring_space_$type"}]]
+    set space [expr {[dict exists $inner params type] ? "ring_space_$type" : "ring_space_p"}]
+    set space [rule [expr {[dict exists $inner space] ? [dict get $inner space] : $space}]]
     lassign [dict get $inner bbox] x1 y1 x2 y2
     if {$box eq ""} {
         set side [lindex $elan::ring_sides 0]
