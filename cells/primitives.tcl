@@ -49,5 +49,15 @@ proc primitive_cells {} {
             tc_ring_${kind}_mid guard_ring [list kind $kind box {0 0 14 8}] \
             tc_ring_${kind}_max guard_ring [list kind $kind box {0 0 25 25}]
     }
+    lassign [elan::size_range n w] wn_min wn_max
+    lassign [elan::size_range p w] wp_min wp_max
+    lassign [elan::size_range n l] ln_min ln_max
+    lassign [elan::size_range p l] lp_min lp_max
+    set mid {wn 1.0 wp 2.0 l 0.5}
+    lappend cells \
+        tc_inverter_min starved_inverter [list wn $wn_min wp $wp_min l [expr {max($ln_min, $lp_min)}]] \
+        tc_inverter_mid starved_inverter $mid \
+        tc_inverter_max starved_inverter [list wn $wn_max wp $wp_max l [expr {min($ln_max, $lp_max)}]] \
+        tc_inverter_pair inverter_row [list {*}$mid count 2]
     return $cells
 }

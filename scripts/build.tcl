@@ -42,6 +42,8 @@ proc build {kit} {
     foreach primitive {mirror polyres active_inductor} {
         write_file [file join $out benches $primitive.sp] [${primitive}_bench $kit [dict get $measured $primitive]]
     }
+    set inverters [concat [dict get $measured starved_inverter] [dict get $measured inverter_row]]
+    write_file [file join $out benches starved_inverter.sp] [inverter_bench $kit $inverters]
 }
 
 proc write_file {path text} {
@@ -123,6 +125,45 @@ proc active_inductor_bench {kit inductors} {
             "echo rise_db = \$&rise$index"
     }
     lappend lines ".control" "ac dec 100 1e6 1e11" {*}$control ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# One deck for all inverter test cells. Each cell's limiters mirror 4 uA per
+# square of the NMOS limiter from a diode of the limiter's size on each side,
+# and a chain of three copies puts the measured stage between a driver that
+# shapes the edge and a load. In a row the chain runs through the first
+# inverter of the second copy, loaded by its neighbour.
+proc inverter_bench {kit inverters} {
+    set format [dict get $elan::kit mos_format]
+    set lines [list "* starved inverter delay bench for $kit, written by scripts/build.tcl" \
+        "Vdd vdd 0 {vdd}" \
+        "Vin in 0 pulse(0 {vdd} 1n 100p 100p 100n 200n)"]
+    set control {}
+    set index 0
+    foreach {cell params} $inverters {
+        incr index
+        dict with params {}
+        set current [format %.4g [expr {4e-6 * $wn / $l}]]
+        lappend lines "Ibn$index vdd vbn$index $current" \
+            [format $format dn$index vbn$index vbn$index 0 0 [elan::device n model] [format %g $wn] [format %g $l]] \
+            "Ibp$index vbp$index 0 $current" \
+            [format $format dp$index vbp$index vbp$index vdd vdd [elan::device p model] [format %g $wp] [format %g $l]]
+        set bias "vbn$index vbp$index vdd 0 $cell"
+        if {[dict exists $params count]} {
+            lappend lines "X${index}a in first$index first$index a$index $bias" \
+                "X${index}b a$index b$index b$index load$index $bias"
+        } else {
+            lappend lines "X${index}a in a$index $bias" \
+                "X${index}b a$index b$index $bias" \
+                "X${index}c b$index load$index $bias"
+        }
+        lappend control \
+            "meas tran fall$index trig v(a$index) val=\$&half rise=1 targ v(b$index) val=\$&half fall=1" \
+            "meas tran rise$index trig v(a$index) val=\$&half fall=1 targ v(b$index) val=\$&half rise=1" \
+            "let delay$index = (fall$index + rise$index) / 2 * 1e12" \
+            "echo delay_ps = \$&delay$index"
+    }
+    lappend lines ".control" "tran 20p 200n 0 20p" "let half = v(vdd)\[0\] / 2" {*}$control ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
