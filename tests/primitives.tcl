@@ -17,6 +17,8 @@ refuses kit_before_load_diode {elan::diode {type n w 1 l 0.5 fingers 2}} "*no ki
 refuses kit_before_load_ring {elan::guard_ring {kind substrate box {0 0 3 3}}} "*no kit loaded*"
 refuses kit_before_load_polyres {elan::polyres {w 0.5 squares 4}} "*no kit loaded*"
 refuses kit_before_load_inductor {elan::active_inductor {type p w 1 l 0.5 fingers 2 rg 1000}} "*no kit loaded*"
+refuses kit_before_load_inverter {elan::starved_inverter {wn 1 wp 2 l 0.5}} "*no kit loaded*"
+refuses kit_before_load_inverter_row {elan::inverter_row {wn 1 wp 2 l 0.5 count 2}} "*no kit loaded*"
 refuses kit_garbled_name {elan::use_kit ../kit/sky130} "elan: unknown kit*"
 elan::use_kit $kit
 
@@ -247,6 +249,7 @@ proc extracted {cell} {
 
 source [file join $root tests polyres.tcl]
 source [file join $root tests active_inductor.tcl]
+source [file join $root tests starved_inverter.tcl]
 
 set counts [harness::report "$kit:"]
 set channel [open $outfile w]
