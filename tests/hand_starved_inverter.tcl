@@ -1,0 +1,102 @@
+# Delay of the mid inverter from C V / I against the delay bench
+# Sourced by tests/hand.tcl, which provides kit, build, runs, bench_deck, run_bench and agrees
+
+# The bench's delay of one cell: the deck measures its cells in the order of
+# their first instances
+proc inverter_delay {figures cell} {
+    set cells {}
+    foreach line [split [bench_deck starved_inverter] \n] {
+        set name [lindex $line end]
+        if {[string match -nocase x* $line] && [string match tc_inverter_* $name] && $name ni $cells} {
+            lappend cells $name
+        }
+    }
+    if {![dict exists $figures delay_ps]} {
+        error "inverter_delay: the bench printed no delay_ps"
+    }
+    set values [dict get $figures delay_ps]
+    set index [lsearch -exact $cells $cell]
+    if {$index < 0 || [llength $values] != [llength $cells]} {
+        error "inverter_delay: [llength $values] delays for the cells [join $cells {, }]"
+    }
+    return [lindex $values $index]
+}
+
+# Width and length of the NMOS limiter, from the cell's schematic
+proc limiter_size {cell} {
+    global build
+    set channel [open [file join $build spice $cell.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Xn_limiter .* w=([0-9.]+)u? l=([0-9.]+)u?} $text -> w l]} {
+        error "limiter_size: no NMOS limiter in $cell"
+    }
+    return [list $w $l]
+}
+
+# Capacitance at the measured stage's output in fF, with the chain's input
+# at level. The output is held at the rail where it rests, so no current
+# flows, and C is the imaginary part of its admittance at 1 MHz.
+proc output_capacitance {cell level} {
+    global build runs kit
+    set bias {}
+    set lines [split [bench_deck starved_inverter] \n]
+    foreach line $lines {
+        if {[lindex $line end] eq $cell} {
+            regexp {vbn\d+} $line vbn
+            regexp {vbp\d+} $line vbp
+            break
+        }
+    }
+    foreach line $lines {
+        if {[lindex $line end] ne $cell && ([lsearch -exact $line $vbn] >= 0 || [lsearch -exact $line $vbp] >= 0)} {
+            lappend bias $line
+        }
+    }
+    set deck [list "* output capacitance of $cell" "Vdd vdd 0 {vdd}" {*}$bias \
+        "Vin in 0 $level" \
+        "X1 in a $vbn $vbp vdd 0 $cell" \
+        "X2 a b $vbn $vbp vdd 0 $cell" \
+        "X3 b load $vbn $vbp vdd 0 $cell" \
+        "Vhold b 0 $level ac 1" \
+        ".control" "ac lin 1 1meg 1meg" \
+        "let cap = -imag(i(vhold)) / (2 * pi * 1e6) * 1e15" \
+        "echo cap_ff = \$&cap" ".endc" ".end"]
+    set name [expr {$level eq "0" ? "low" : "high"}]
+    set figures [ngspice::run $kit [file join $runs inverter_cap_$name] [join $deck \n] \
+        [list [file join $build spice $cell.spice]]]
+    return [dict get $figures cap_ff]
+}
+
+# We take the mean of the two rails as the switched capacitance, and the
+# nominal control current as the current that moves it through VDD/2. At the
+# rails the load's switches see a channel tied low, while mid-swing their
+# channels sit on current-limited nodes that follow the gate, so the bench
+# runs up to about a quarter faster than this estimate.
+proc hand_delay {cell} {
+    global kit
+    set vdd [dict get $ngspice::vdd $kit]
+    lassign [limiter_size $cell] w l
+    set current [expr {4e-6 * $w / $l}]
+    set cap [expr {([output_capacitance $cell 0] + [output_capacitance $cell "{vdd}"]) / 2 * 1e-15}]
+    return [expr {$cap * $vdd / 2 / $current * 1e12}]
+}
+
+set inverter_cell tc_inverter_mid
+if {[catch {inverter_delay [run_bench starved_inverter] $inverter_cell} inverter_bench]} {
+    harness::fail hand_inverter_bench $inverter_bench
+    set inverter_bench ""
+}
+if {[catch {hand_delay $inverter_cell} inverter_hand]} {
+    harness::fail hand_inverter_capacitance $inverter_hand
+    set inverter_hand ""
+}
+check hand_inverter_delay {agrees $inverter_bench $inverter_hand 0.35} 1
+check hand_inverter_delay_doubled {agrees $inverter_bench [expr {2 * $inverter_hand}] 0.35} 0
+
+# a garbled or missing figure fails the comparison
+refuses hand_inverter_garbled {agrees [inverter_delay {delay_ps {1 x 3 4}} $inverter_cell] 1500 0.35} "agrees: cannot compare*"
+refuses hand_inverter_missing {inverter_delay {ratio_error_pct {1 2}} $inverter_cell} "*printed no delay_ps"
+refuses hand_inverter_short {inverter_delay {delay_ps {1 2}} $inverter_cell} "*2 delays for the cells*"
+refuses hand_inverter_empty {agrees "" 1500 0.35} "agrees: cannot compare*"
+refuses hand_inverter_not_a_number {ngspice::figures "delay_ps = garbled"} "*not a number*"
