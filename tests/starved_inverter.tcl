@@ -122,7 +122,7 @@ set text [dict get $result spice]
 check inverter_row_ports {spice_ports [lindex [regexp -all -inline -line {^\.subckt inverter_row.*$} $text] 0]} \
     {IN1 OUT1 IN2 OUT2 IN3 OUT3 VBN VBP VDD VSS}
 check inverter_row_pins {lmap pin [dict get $result pins] {lindex $pin 0}} {IN1 OUT1 IN2 OUT2 IN3 OUT3 VBN VBP VDD VSS}
-check inverter_row_instances {lmap line [spice_devices $text] {expr {[string match X?\ * $line] ? [lrange $line 1 end] : [continue]}}} \
+check inverter_row_instances {lmap line [spice_devices $text] {expr {[regexp {^X\d+ } $line] ? [lrange $line 1 end] : [continue]}}} \
     [lmap i {1 2 3} {list IN$i OUT$i VBN VBP VDD VSS starved_inverter_wn1_wp2_l0p5}]
 check inverter_row_width {
     lassign [dict get $result bbox] x1 - x2 -
