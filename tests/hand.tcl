@@ -40,7 +40,7 @@ proc agrees {measured expected tolerance} {
     return [expr {abs($measured / $expected - 1) <= $tolerance}]
 }
 
-foreach primitive {ngspice polyres active_inductor} {
+foreach primitive {ngspice polyres active_inductor starved_inverter} {
     source [file join $root tests hand_$primitive.tcl]
 }
 
