@@ -3,11 +3,11 @@
 KITS := sky130 sg13g2
 KIT ?= sky130
 MAGIC := magic -dnull -noconsole -norcfile
-LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl scripts/build.tcl
+LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl scripts/build.tcl scripts/extblock.py
 
-.PHONY: all test primitives build-all tests signoff clean
+.PHONY: all test primitives build-all tests signoff datasheet clean
 
-all: signoff
+all: signoff datasheet
 
 # layouts, schematics and benches of one kit
 primitives: build/$(KIT)/built
@@ -26,6 +26,10 @@ tests: build-all
 # Both primitive configurations run side by side, one worker each
 signoff: build-all
 	scripts/signoff.sh $(KITS:%=signoff/primitives_%.toml)
+
+# the datasheet of the primitives, from the last sign-off runs
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 test: build-all tests
 	$(MAKE) --no-print-directory signoff

@@ -20,6 +20,7 @@ SKY130
 ------
 
 * The directional enclosures li.5 and the metal enclosures of vias fail at the corners of a guard ring when the contact and via bands run through the corners, so the bands stop short of them.
+* Where the n-well ends on a row cell's side, the n-tap under the VDD rail must stop short of the side by the well's enclosure, and p-diffusion must keep ``nwell_pdiff`` from the side, which is more than half the diffusion spacing.
 * Magic's latch-up rules (LU.2, LU.3 at 15 um) fail a large ring around one small device, so the guard ring's inner box is at most 25 um.
 * Magic extracts a ``res_xhigh_po`` strip with ``l`` equal to the drawn body plus 0.16 um, and the subcircuit must say the same.
   The model then takes 0.0592 um off that length and 0.056 um off the width, and another 0.0672 um off widths under 0.69 um.
@@ -31,6 +32,9 @@ SKY130
 SG13G2
 ------
 
+* The implant rules need 0.33 um from a gate to a tap of the other implant (pSD.j or pSD.i plus pSD.c1), more than the 0.21 um diffusion spacing.
+  The kit files hold this as ``tap_gate_space``.
+* Metal2's minimum area of 0.144 um2 makes a 0.20 um wide pad 0.72 um long, so the inverter's IN and OUT pads are as tall as the room between its bias tracks allows.
 * Magic's via1 is drawn 0.20 um (cut plus Metal2 enclosure), so the enclosure rules count from the drawn via.
 * The latch-up rules LU.a and LU.b fail a ring of more than about 20 um around one small device, and pSD.l (enclosed area 0.25 um2) fails rings under about 1 um inside.
 * Metal1 has a minimum area of 0.09 um2 (M1.d), and substrate-tie contacts must lie no more than 6 um apart along a ring (LU.d1).
@@ -50,6 +54,11 @@ ngspice and the models
   The textbook impedance of a gate-resistor active inductor, (1 + s Rg Cgs) / (gm + s Cgs), reads 20 to 30 % under the simulated rise.
   Taking (1 + s Rg Cgg) / (gm + gds + s (Cgg - Cdg)) brings it within about 12 % at the middle test cells.
   Neither holds for the largest test cell, whose 2.4 MOhm (SKY130) or 165 kOhm (SG13G2) strip has enough capacitance of its own to set the response.
+* A ``meas`` TARG counts its crossings from time zero, not from the trigger, so the polarity of an inverter chain decides whether the target is ``rise=1`` or ``fall=1``.
+* A ``.control`` block cannot read ``.param vdd``. The inverter bench takes its threshold from ``v(vdd)[0] / 2``.
+* PSP on SG13G2 with a 10 ps maximum step over 400 ns took about a minute for each inverter run. A 20 ps step over 200 ns moves the smallest inverter's delay by under 0.1 ps and takes a few seconds.
+* A current-starved load shows about twice its mid-swing gate capacitance at a rail operating point, because mid-swing its channels sit on nodes that only the limiters feed and that follow the gate.
+  C V / I with the capacitance averaged over the two rails reads 16 % (SG13G2) to 26 % (SKY130) above the simulated delay of the middle inverter.
 * Tcl's ``auto_execok`` keeps its answer, so a test that hides ngspice from PATH must clear ``auto_execs`` first.
 
 Sign-off

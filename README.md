@@ -2,7 +2,7 @@
 
 Elan-Mirror is a library of area-minimal analog layout primitives, drawn by Magic Tcl procedures, and the optical-receiver front end built from them: a three-mirror transimpedance amplifier with an active inductive load. Every cell is drawn for two kits, SKY130 at 1.8 V and IHP SG13G2 at 1.2 V, from one drawing code and a kit file for each.
 
-The library now holds the ratioed current mirror, the diode-connected load and the substrate and well guard rings. The active inductor, the poly resistor strip, the current-starved inverter and the amplifier itself are open items in `signoff/pending`.
+The library holds all six primitives: the ratioed current mirror, the diode-connected load, the poly resistor strip, the gate-resistor active inductor, the current-starved inverter and the substrate and well guard rings. The amplifier itself and the later blocks are open items in `signoff/pending`.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Both commands run on a fresh machine of the project's kind with nothing else set
 
 | Command | What it does |
 |---|---|
-| `make` | draws every test cell on both kits (GDS, LEF, schematic netlist, benches under `build/`) and runs sign-off on both primitive configurations |
+| `make` | draws every test cell on both kits (GDS, LEF, schematic netlist, benches under `build/`), runs sign-off on both primitive configurations and writes `doc/datasheet.rst` from their figures |
 | `make test` | what CI runs: the same build, the own tests (`tests/run.sh`, closing with a line `N passed, N failed`), then sign-off of both configurations; fails when any of them fails |
 | `make KIT=sg13g2 primitives` | the build of one kit only |
 
@@ -22,30 +22,45 @@ The project needs the command `signoff`, which judges DRC, LVS, extraction, LEF 
 
 | Configuration | Cells | Binding row |
 |---|---|---|
-| `signoff/primitives_sky130.toml` | 20 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
-| `signoff/primitives_sg13g2.toml` | 20 test cells on SG13G2 | the same |
+| `signoff/primitives_sky130.toml` | 34 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
+| `signoff/primitives_sg13g2.toml` | 34 test cells on SG13G2 | the same |
 
-The mirror bench (written by `scripts/build.tcl` into `build/KIT/benches/mirror.sp`) feeds each mirror test cell a reference current of 4 uA (NMOS) or 1.5 uA (PMOS) per square of reference finger, holds the output drain at the reference's own gate voltage, and prints `ratio_error_pct`, the output current against the drawn ratio times the input current. Each configuration also plants four faults, patches in `tests/faults/` that sign-off applies to a copy, and each must fail the mirror ratio row:
+Each bench is written by `scripts/build.tcl` into `build/KIT/benches/` and prints one figure for each test cell it measures.
 
-| Fault | What it plants |
-|---|---|
-| `mirror_output_long` | output fingers drawn and written 10 % longer than asked |
-| `mirror_reference_long` | reference fingers drawn and written 10 % longer than asked |
-| `bench_ratio_low` | a bench that expects 5.5 % less output current, just past the upper limit |
-| `bench_ratio_high` | a bench that expects 6 % more output current, just past the lower limit |
+| Bench | Figure | How it is measured |
+|---|---|---|
+| `mirror` | `ratio_error_pct` (binding) | a reference current of 4 uA (NMOS) or 1.5 uA (PMOS) per square of reference finger, with the output drain held at the reference's own gate voltage; the output current against the drawn ratio times the input current |
+| `polyres` | `error_pct` | 0.1 V across the resistor; the resistance from its current against the value it was drawn for |
+| `active_inductor` | `rise_db` | a bias of 10 uA (NMOS) or 4 uA (PMOS) per square of the device and 1 A of AC into the drain; the impedance at the kit's amplifier band edge (1.5 GHz on SKY130, 5 GHz on SG13G2) over that at 10 MHz |
+| `starved_inverter` | `delay_ps` | 4 uA per square of the NMOS limiter through diodes of the limiters' sizes, which set VBN and VBP; a chain of three copies, and the mean of the middle stage's rising and falling delays at VDD/2 |
+
+The three stretch rows gate nothing. Their figures at every corner, with the area of each test cell, are in `doc/datasheet.rst`.
+
+Each configuration also plants five faults, patches in `tests/faults/` that sign-off applies to a copy:
+
+| Fault | What it plants | Must fail |
+|---|---|---|
+| `mirror_output_long` | output fingers drawn and written 10 % longer than asked | the mirror ratio row |
+| `mirror_reference_long` | reference fingers drawn and written 10 % longer than asked | the mirror ratio row |
+| `bench_ratio_low` | a bench that expects 5.5 % less output current, just past the upper limit | the mirror ratio row |
+| `bench_ratio_high` | a bench that expects 6 % more output current, just past the lower limit | the mirror ratio row |
+| `polyres_strip_long` | resistor strips drawn 0.1 um longer than the subcircuit states | the own tests (`tests/run.sh KIT`), whose `*_as_drawn` cases compare the resistors that Magic extracts with the subcircuit, because sign-off's LVS leaves resistor bodies out |
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `lib/elan/` | the Magic Tcl package `elan`: one file for each primitive, `mos.tcl` for finger rows, `wrap.tcl` for test cells |
-| `lib/elan/kit/` | the kit files: Magic layer names, drawing rules, device models and size ranges |
+| `lib/elan/kit/` | the kit files: Magic layer names, drawing rules, device and resistor models and size ranges |
 | `cells/primitives.tcl` | the test cells, at the ends and the middle of each parameter range |
-| `scripts/build.tcl` | draws the test cells of one kit and writes GDS, LEF, SPICE and the mirror bench |
-| `tests/` | own tests (plain Tcl run inside Magic), test inputs in `tests/cases/` |
-| `doc/` | the design review table |
+| `scripts/build.tcl` | draws the test cells of one kit and writes GDS, LEF, SPICE and the benches |
+| `scripts/extblock.py` | adds the EXTBlock layer over rppd strips to SG13G2 GDS, which Magic leaves out (KLayout Python, run with `$PYTHON_EXE`) |
+| `scripts/ngspice.tcl` | runs an ngspice deck on schematic netlists at tt and reads the figures it prints |
+| `scripts/datasheet.tcl` | writes `doc/datasheet.rst` from the last sign-off runs |
+| `tests/` | own tests: `primitives.tcl` and one file for each newer primitive (plain Tcl run inside Magic), `hand.tcl` and `hand_*.tcl` (hand calculations under tclsh), planted faults in `faults/`, test inputs in `cases/` |
+| `doc/` | the design review table, the kit notes and the datasheet |
 
-The own tests are plain Tcl with a small harness (`tests/harness.tcl`) rather than tcltest, because they run inside Magic's interpreter.
+The own tests are plain Tcl with a small harness (`tests/harness.tcl`) rather than tcltest, because most of them run inside Magic's interpreter. The hand calculations run each bench on the schematic netlists at tt and compare one test cell with a figure worked out from the kit's model files: the resistance from sheet resistance, squares and heads, the inductor's rise from gm, the gate capacitances and Rg at its operating point, and the inverter's delay from C V / I. Each comparison is tight enough that the same hand value doubled fails it.
 
 ## Primitives
 
@@ -55,10 +70,20 @@ Each primitive is a procedure that takes a dict of parameters, draws one Magic c
 |---|---|---|
 | `elan::mirror` | `type` (n or p), `w` and `l` of a finger in um, `ratio` a:b in fingers (1 to 8 each), `dummies` at each end (0 to 2, default 1) | IN (diode side), OUT, VSS or VDD |
 | `elan::diode` | `type`, `w`, `l`, `fingers` (1 to 16) | D, VSS or VDD |
+| `elan::polyres` | `w` of a strip, `segments` (1 to 16, default 1), and either `value` in Ohm or `squares` of body in all; `pin_layer` (m1, or m0 inside another primitive) | A, B, VSS (the substrate under the strips, no pin) |
+| `elan::active_inductor` | `type`, `w`, `l`, `fingers` (1 to 16), `rg` in Ohm, `rg_w` and `rg_segments` of its strip (defaults the narrowest width and 1) | D, VSS or VDD |
+| `elan::starved_inverter` | `wn`, `wp` of the NMOS and PMOS fingers, `l` of all four devices | IN, OUT, VBN, VBP, VDD, VSS |
+| `elan::inverter_row` | the inverter's parameters and `count` (2 to 8) of abutted copies | IN1, OUT1, ..., VBN, VBP, VDD, VSS |
 | `elan::guard_ring` | `kind` (substrate or well), `box` (inner edge, sides 2.5 to 25 um) | VSS or VDD |
 
 Finger sizes must lie in the kit's range: w from 0.42 um (SKY130) or 0.30 um (SG13G2) to 4 um, l from 0.15 um or 0.13 um to 2 um.
 
 A mirror row shares one diffusion. Sources are shared between neighbouring fingers, and each drain is shared by two fingers of the same device, so an odd finger count puts one drain at the end of the row. Dummy gates are tied to the rail through a pad under the outer source. The gates join in a poly bar below the row, contacted under each reference finger and strapped to the reference drains on the first metal, and the output and rail tracks run on the second metal above. For example, `ratio 1:4 dummies 1` gives the finger order `D A B B B B D` over the regions `S DA S DB S DB S S`.
 
-Test cells put a primitive in a substrate ring tied to VSS, and a PMOS primitive in a well ring tied to VDD inside that, with the rail track joined to the inner ring on both sides.
+A poly resistor is a row of vertical strips of the kit's high-resistance poly (res_xhigh_po on SKY130, rppd on SG13G2), each with a contact head at both ends, joined alternately at the top and the bottom on the first metal. The strip widths are the kit's: the five fixed widths of the xhigh_po models on SKY130 (0.35, 0.69, 1.41, 2.85 and 5.73 um), any width from 0.5 to 4 um on SG13G2. Each strip body is 0.5 to 20 um long. Given a value, the body length comes from the kit model's sheet and head resistance and is snapped to the 5 nm grid, so the drawn value lies within a fraction of a percent of the one asked. The subcircuit names each strip as Magic extracts it: the fixed-width model with `l` equal to the body plus 0.16 um on SKY130, and `rppd` with `w`, `l` and `b=0` on SG13G2.
+
+An active inductor is a finger row with no diode-connected device, whose gate bar runs out to the resistor Rg beside the row. Rg is drawn by `elan::polyres` as a subcell and joins the drain track at its far end. A PMOS inductor keeps Rg inside its own n-well, so the strip's bulk is VDD like the transistor's.
+
+A current-starved inverter stacks a limiter and a switch of each type on one diffusion each, with the gate contacts of VBN, IN and VBP one above the other between the NMOS and PMOS rows. The VDD rail sits on an n-tap strip in the n-well and the VSS rail on a p-tap strip, and both rails and the VBN and VBP tracks run the full cell width, so copies with the same parameters abut in a row (`elan::inverter_row`), as the five stages of the ring oscillator will.
+
+Test cells put a primitive in a substrate ring tied to VSS, and a PMOS primitive in a well ring tied to VDD inside that, with the rail track joined to the inner ring on both sides. The inverter ties its own well and gets the substrate ring alone.
