@@ -188,6 +188,15 @@ proc elan::grid {value} {
     return [expr {round($value * 200.0)}]
 }
 
+# A value rounded up or down to the grid, forgiving rounding noise
+proc elan::snap_up {value {step 0.005}} {
+    return [expr {ceil($value / $step - 1e-6) * $step}]
+}
+
+proc elan::snap_down {value {step 0.005}} {
+    return [expr {floor($value / $step + 1e-6) * $step}]
+}
+
 proc elan::start_cell {name} {
     set fresh [expr {[cellname list exists $name] eq "0"}]
     load $name -silent

@@ -136,7 +136,7 @@ proc elan::draw_strips {w body segments pin_layer} {
         set y [expr {([lindex $cover 0] + [lindex $cover 1]) / 2}]
         paint_box v0 [expr {$middle - $v0 / 2}] [expr {$y - $v0 / 2}] [expr {$middle + $v0 / 2}] [expr {$y + $v0 / 2}]
         set length [expr {max($v0 + 2 * [rule m1_via_end], [rule m1_area] / $tw)}]
-        set length [expr {ceil($length * 200.0) / 200.0}]
+        set length [snap_up $length]
         set rect [list [expr {$middle - $tw / 2}] [expr {$y - $length / 2}] [expr {$middle + $tw / 2}] [expr {$y + $length / 2}]]
         paint_box m1 {*}$rect
         lappend pins [pin $net inout m1 $rect]

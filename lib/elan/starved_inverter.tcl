@@ -246,11 +246,3 @@ proc elan::stretch {x1 x2 length limit} {
     set grow [expr {min($short, max(0.0, $limit - $x2))}]
     return [list [snap_down [expr {$x1 - ($short - $grow)}]] [snap_up [expr {$x2 + $grow}]]]
 }
-
-proc elan::snap_up {value {step 0.005}} {
-    return [expr {ceil($value / $step - 1e-6) * $step}]
-}
-
-proc elan::snap_down {value {step 0.005}} {
-    return [expr {floor($value / $step + 1e-6) * $step}]
-}

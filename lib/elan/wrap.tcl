@@ -8,8 +8,9 @@ proc elan::wrap {name inner {box ""}} {
     set spice [dict get $inner spice]
     # A primitive without a type holds any n-well it has inside its bbox and
     # taps it itself, so it gets the substrate ring alone at the p spacing
-    set type [expr {[dict exists $inner params type] ? [dict get $inner params type] : "n"}]
-    set space [expr {[dict exists $inner params type] ? "ring_space_$type" : "ring_space_p"}]
+    set typed [dict exists $inner params type]
+    set type [expr {$typed ? [dict get $inner params type] : "n"}]
+    set space [expr {$typed ? "ring_space_$type" : "ring_space_p"}]
     set space [rule [expr {[dict exists $inner space] ? [dict get $inner space] : $space}]]
     lassign [dict get $inner bbox] x1 y1 x2 y2
     if {$box eq ""} {
@@ -75,6 +76,5 @@ proc elan::wrap {name inner {box ""}} {
 
 proc elan::snap_box {box} {
     lassign $box x1 y1 x2 y2
-    return [list [expr {floor($x1 * 200.0) / 200.0}] [expr {floor($y1 * 200.0) / 200.0}] \
-        [expr {ceil($x2 * 200.0) / 200.0}] [expr {ceil($y2 * 200.0) / 200.0}]]
+    return [list [snap_down $x1] [snap_down $y1] [snap_up $x2] [snap_up $y2]]
 }
