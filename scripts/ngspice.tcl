@@ -1,35 +1,69 @@
-# Run ngspice decks on the schematic netlists at the typical corner and read the figures they print
+# Run ngspice decks on the schematic netlists at a process corner and read the figures they print
 
 namespace eval ngspice {
+    # Model files of each kit, with @P for the process (tt, ss or ff) and
+    # @R for its resistor and capacitor corner, as sign-off loads them
     variable models {
         sky130 {
-            lib {{sky130A/libs.tech/combined/sky130.lib.spice tt}}
+            params {MC_MM_SWITCH 0 MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1}
+            corners {tt {nom typical} ss {high high} ff {low low}}
+            include {
+                sky130A/libs.tech/combined/continuous/parameters_fet_@P.spice
+                sky130A/libs.tech/combined/continuous/parameters_res_@R.spice
+                sky130A/libs.tech/combined/continuous/parameters_cap_@R.spice
+                sky130A/libs.tech/combined/continuous/models_global.spice
+                sky130A/libs.tech/combined/continuous/models_fet.spice
+                sky130A/libs.tech/combined/continuous/models_bjt.spice
+                sky130A/libs.tech/combined/continuous/models_diodes.spice
+                sky130A/libs.tech/combined/continuous/models_resistors.spice
+                sky130A/libs.tech/combined/continuous/models_capacitors.spice
+                sky130A/libs.tech/combined/corners/@P.spice
+                sky130A/libs.tech/combined/corners/@P/specialized_cells.spice
+                sky130A/libs.tech/combined/rescap/res_@S__cap_@S.spice
+                sky130A/libs.tech/combined/rescap/res_@S__cap_@S__lin.spice
+            }
+            lib {}
             osdi {}
         }
         sg13g2 {
-            lib {{ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt}
-                 {ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ}
-                 {ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}}
+            params {}
+            corners {tt {typ typ} ss {wcs wcs} ff {bcs bcs}}
+            include {}
+            lib {{ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_@P}
+                 {ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_@R}
+                 {ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_@R}}
             osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi}
         }
     }
     variable vdd {sky130 1.8 sg13g2 1.2}
 }
 
-# Model and supply lines for a kit at tt
-proc ngspice::header {kit {temp 27}} {
+# Model and supply lines for a kit at a process corner and temperature
+proc ngspice::header {kit {temp 27} {process tt}} {
     variable models
     variable vdd
     if {![dict exists $models $kit]} {
         error "ngspice: unknown kit '$kit', known kits are [join [dict keys $models] {, }]"
     }
+    set corners [dict get $models $kit corners]
+    if {![dict exists $corners $process]} {
+        error "ngspice: unknown process corner '$process', known corners are [join [dict keys $corners] {, }]"
+    }
     if {![info exists ::env(PDK_ROOT)]} {
         error "ngspice: PDK_ROOT is not set"
     }
-    set lines [list "* $kit at tt, $temp C"]
+    lassign [dict get $corners $process] parameters rescap
+    set map [list @P $process @R $parameters @S $rescap]
+    set lines [list "* $kit at $process, $temp C"]
+    dict for {name value} [dict get $models $kit params] {
+        lappend lines ".param $name=$value"
+    }
+    foreach path [dict get $models $kit include] {
+        lappend lines ".include [file join $::env(PDK_ROOT) [string map $map $path]]"
+    }
     foreach entry [dict get $models $kit lib] {
         lassign $entry path section
-        lappend lines ".lib [file join $::env(PDK_ROOT) $path] $section"
+        lappend lines ".lib [file join $::env(PDK_ROOT) $path] [string map $map $section]"
     }
     lappend lines ".temp $temp" ".param vdd=[dict get $vdd $kit]"
     return [join $lines \n]
@@ -68,15 +102,15 @@ proc ngspice::figures {text} {
 }
 
 # Run deck (its text, with the title as its first line) in folder, with the
-# netlists in includes, and return its figures
-proc ngspice::run {kit folder deck includes {temp 27}} {
+# netlists in includes, at a corner, and return its figures
+proc ngspice::run {kit folder deck includes {temp 27} {process tt}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: ngspice is not on PATH"
     }
     file delete -force $folder
     file mkdir $folder
     set lines [split $deck \n]
-    set text [lindex $lines 0]\n[header $kit $temp]\n
+    set text [lindex $lines 0]\n[header $kit $temp $process]\n
     foreach path $includes {
         if {![file readable $path]} {
             error "ngspice: no netlist $path"

@@ -37,7 +37,7 @@ proc agrees {measured expected tolerance} {
     if {![string is double -strict $measured] || ![string is double -strict $expected] || $expected == 0} {
         error "agrees: cannot compare '$measured' with '$expected'"
     }
-    return [expr {abs($measured / $expected - 1) <= $tolerance}]
+    return [expr {abs(double($measured) / $expected - 1) <= $tolerance}]
 }
 
 foreach primitive {ngspice polyres active_inductor starved_inverter} {

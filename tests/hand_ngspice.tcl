@@ -29,5 +29,7 @@ check agrees_past_high {agrees 1.251 1.0 0.25} 0
 check agrees_inside_low {agrees 0.751 1.0 0.25} 1
 check agrees_past_low {agrees 0.749 1.0 0.25} 0
 check agrees_swapped {agrees 1.0 1.251 0.25} 1
+check agrees_whole_numbers {agrees 11522 11531 0.01} 1
+check agrees_whole_numbers_apart {agrees 101 100 0.005} 0
 refuses agrees_garbled {agrees 1.0x 1.0 0.25} "agrees: cannot compare*"
 refuses agrees_zero {agrees 1.0 0 0.25} "agrees: cannot compare*"
