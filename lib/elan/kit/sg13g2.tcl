@@ -88,5 +88,7 @@ dict set elan::kit resistor {
     models {* rppd}
     format {XR%1$d %2$s %3$s %4$s %5$s w=%6$su l=%7$su b=0}
     model_l {@body}
+    head {2 * 35.0 / @w}
+    noiseless_body 0
     value {260.0 * @l / (@w + 0.012) + 2 * 35.0 / @w}
 }

@@ -72,7 +72,8 @@ dict set elan::kit mos_format {X%s %s %s %s %s %s w=%s l=%s}
 # Poly resistor: the fixed-width xhigh_po models, by drawn width in um. The
 # value is the model file's head and body expression at its nominal corner
 # (@w drawn width, @l model length), and Magic extracts l as the drawn body
-# plus 0.16 um.
+# plus 0.16 um. The model's body is a behavioural resistor, which ngspice
+# gives no thermal noise, so the noise bench adds it back.
 dict set elan::kit resistor {
     body_layer rbody
     head_layer rhead
@@ -88,6 +89,8 @@ dict set elan::kit resistor {
             5.73 sky130_fd_pr__res_xhigh_po_5p73}
     format {XR%1$d %2$s %3$s %4$s %5$s l=%7$s}
     model_l {@body + 0.16}
+    head {2 * 188.2 / (@w - 0.056 - 0.0672 * max(0.69 - @w, 0) + 1.41)}
+    noiseless_body 1
     value {2 * 188.2 / (@w - 0.056 - 0.0672 * max(0.69 - @w, 0) + 1.41)
            + 2000.0 * (@l - 0.0592) / (@w - 0.056 - 0.0672 * max(0.69 - @w, 0))}
 }
