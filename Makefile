@@ -1,11 +1,13 @@
-# Elan-Mirror: layouts, netlists and sign-off of the primitive library on both kits
+# Elan-Mirror: layouts, netlists and sign-off of the primitive library and the amplifier on both kits
 
 KITS := sky130 sg13g2
 KIT ?= sky130
 MAGIC := magic -dnull -noconsole -norcfile
 LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl scripts/build.tcl scripts/extblock.py
+AMPLIFIER := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) blocks/tia/tia.tcl blocks/tia/benches.tcl blocks/tia/build.tcl
+CONFIGS := $(KITS:%=signoff/primitives_%.toml) $(KITS:%=signoff/tia_%.toml)
 
-.PHONY: all test primitives build-all tests signoff datasheet clean
+.PHONY: all test primitives tia size build-all tests signoff datasheet clean
 
 all: signoff datasheet
 
@@ -18,14 +20,29 @@ build/%/built: $(LIBRARY)
 	@test -f build/$*/benches/mirror.sp || { echo "build of $* wrote no bench"; exit 1; }
 	@touch $@
 
-build-all: $(KITS:%=build/%/built)
+# the amplifier's schematic and benches, from the committed sizes
+tia: build/$(KIT)/tia/built
+
+build/%/tia/built: $(AMPLIFIER) blocks/tia/sizes_%.tcl
+	@mkdir -p build/$*/tia
+	KIT=$* $(MAGIC) blocks/tia/build.tcl > build/$*/tia/build.log 2>&1 || { tail -n 20 build/$*/tia/build.log; exit 1; }
+	@test -f build/$*/tia/benches/ac.sp || { echo "build of the amplifier on $* wrote no bench"; exit 1; }
+	@touch $@
+
+# Solve the amplifier's sizes on one kit and write its sizes file and report
+# (a few minutes of ngspice runs, not part of the test)
+size:
+	@mkdir -p build/$(KIT)/sizing
+	KIT=$(KIT) $(MAGIC) blocks/tia/size.tcl > build/$(KIT)/sizing/size.log 2>&1 || { tail -n 20 build/$(KIT)/sizing/size.log; exit 1; }
+
+build-all: $(KITS:%=build/%/built) $(KITS:%=build/%/tia/built)
 
 tests: build-all
 	tests/run.sh $(KITS)
 
-# Both primitive configurations run side by side, one worker each
+# Every configuration, two side by side, one worker each
 signoff: build-all
-	scripts/signoff.sh $(KITS:%=signoff/primitives_%.toml)
+	scripts/signoff.sh $(CONFIGS)
 
 # the datasheet of the primitives, from the last sign-off runs
 datasheet:

@@ -1,8 +1,10 @@
 Design review
 =============
 
-This table holds the faults found in the plan before design work, DR-1 to DR-9 from the design review of the plan and SR-1 from a second review, with the fix for each and the test or run that covers it.
-The amplifier is not built yet, so its rows are not yet covered and each of them names the amplifier work that will cover it.
+This table holds the faults found in the plan before design work, DR-1 to DR-9 from the design review of the plan, SR-1 from a second review and PR-1 to PR-3 from schematic probes, with the fix for each and the test or run that covers it.
+SZ-1 was found by our own sizing runs of the amplifier schematic.
+The amplifier exists as a schematic with its sizing script and its ac, noise, supply and dc benches; its layout, the remaining benches and the Verilog-A model are not built yet, and rows that wait on them say so.
+The sizing reports named below are the generated pages "Amplifier sizing on sky130" and "Amplifier sizing on sg13g2" (``make KIT=... size``), and the own tests are the cases of tests/tia.tcl, run by ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -19,43 +21,43 @@ The amplifier is not built yet, so its rows are not yet covered and each of them
      - high
      - With Rf at only four times A_R on SG13G2 at tt (A_R = 185 Ohm, Rf = 740 Ohm, gm1 = 8 mS), the loop, the loading of IN and OUT by Rf and the feed-forward through Rf leave the closed-loop gain at 0.50 to 0.71 of the product for K between 1 and 4. The sizing check then fails by 30 to 50 %.
      - The architecture, section Sizing, gives the whole Zt expression. Rf is chosen for a ratio of at least 0.85 at tt, which puts it near 10 to 15 A_R, and the bandwidth budget takes no help from Rf.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the sizing check at tt and its hand calculations at one point.
+     - The sizing check (case sizing_check_tt) passes on SKY130, where the ac gain at tt is about 0.81 of A_R with Rf = 50 A_R, and fails on SG13G2 (0.47 of A_R, a listed miss) for the mirror losses of SZ-1 rather than for Rf. The Rf terms of the expression alone give 0.95 (SKY130) and 0.80 (SG13G2) of A_R at tt. Case zt_expression holds the expression, worked by hand from gm1, gm7, K and Rf, to the ac bench at tt within 25 % (0.85 on SKY130, a listed miss at 0.59 on SG13G2), and the sizing reports print each term at seven corners.
    * - DR-2
      - The gain product fixes no sizes
      - high
      - In square law A_R reduces to Vov7/(2 I1), so the mirror ratios drop out. A script that iterates W6 and W7 towards a target gain has many answers and may settle on any of them.
      - A second condition is added. I7 comes from the power budget and Vout from the headroom of M6 at ss, -40 C, and W7 and W6 are then solved from the product.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the sizing script's test that two starting points end at the same sizes.
+     - The sizing script takes the output level at ss, -40 C (0.58 V on SKY130, 0.546 V on SG13G2) and the lowest A_R over the corners as its two conditions and solves the load width and Rb. Cases solver_same_width, solver_same_reference and solver_same_feedback start it from two points at tt on each kit and require the same sizes.
    * - DR-3
      - M1's bias spreads 4:1 over corners
      - high
      - A resistor-set Ib of 800 uA with Rf = 560 Ohm moves I1 from about 245 uA at ss, -40 C to about 1040 uA at ff, 125 C, so bandwidth and power fail at opposite corners and a tt sizing sees neither. Pulling the photocurrent out of IN also reads power 0.2 to 0.4 mW low. At the plan's first SG13G2 point the worst bandwidth sits at ff, 125 C, not at the slow corner.
      - A large Rf (DR-1) brings the spread near 2:1. Each row is sized at its worst of the seven corners, the sizing report prints I1, Ib, the Rf current and I7/I6 at all seven, the photodiode pushes its current into IN, and the ac testbench runs at 0 and 100 uA DC.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the sizing report at seven corners and the ac testbench at 0 and 100 uA DC in sign-off.
+     - The sizing reports print I1, Ib, the Rf current and I7/I6 at seven corners (I1 from 118 to 219 uA on SKY130). Signoff runs the ac bench at 0 and 100 uA into IN at every corner on the schematic (signoff/tia_sky130.toml and signoff/tia_sg13g2.toml in CI).
    * - DR-4
      - SG13G2 bandwidth already misses with a real bias
      - high
      - The plan's SG13G2 point with Mb, Mr and Rb reaches 4.52 GHz on the schematic at tt, 27 C. That is short of 5 GHz before any wiring, slow corner or mismatch is counted.
      - Before layout the schematic must reach 5.5 GHz at the worst of the seven corners with 30 fF of wiring at IN and 10 fF at every other node.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the bandwidth/schematic row at all seven corners, with the wiring allowance in place.
+     - Not met. The SG13G2 schematic reaches 2.36 GHz at ss, 125 C with the wiring allowance (sizing report) and 2.59 GHz without it (bandwidth/schematic in signoff), after the three attempts of the SG13G2 design study. The row stays pending with that figure.
    * - DR-5
      - The noise plan aimed at flicker, while white noise dominates
      - high
      - The first SG13G2 point averages 68 pA/rtHz over the band. Flicker noise could add at most about 12 pA/rtHz of that, so longer devices cannot bring it to 40 pA/rtHz and only load IN. The noise comes from white sources spread over many devices (Rg, Mb and the mirror that cuts current among them).
      - A per-device white-noise budget is kept at 125 C over the whole band, with a schematic target of 34 pA/rtHz at the worst corner on both kits. Rg is chosen with W7 and the gain so that the rg_shorted fault still fails bandwidth.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the noise/schematic row at all seven corners, the per-device noise table of the sizing report and the noise average's test on a lone resistor.
+     - The noise bench on the schematic at seven corners in signoff, the per-device table at the noisiest corner (a 125 C corner on both kits) in each sizing report, and cases noise_average_lone_resistor and noise_average_lone_resistor_hot (4kT/R within 1 %). SKY130 meets the 34 pA/rtHz target (26.5 pA/rtHz at ff, 125 C with the allowance). SG13G2 misses it (52.3 pA/rtHz at ss, 125 C), as PR-2 found.
    * - DR-6
      - SKY130 noise has about 5 % margin
      - medium
      - The SKY130 point has 33 pA/rtHz at tt, 27 C without Mb. At 125 C the larger 4kT and the noise of Mb take it to about 38 pA/rtHz before extraction, close to the 40 pA/rtHz row.
      - The same schematic target of 34 pA/rtHz at the worst corner holds on SKY130, and the bandwidth surplus is spent to reach it.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the noise/schematic row at all seven corners on SKY130.
+     - The noise bench on the SKY130 schematic at seven corners in signoff, with the body noise of every strip added (PR-1). The worst corner reads 26.5 pA/rtHz with the allowance, against the 34 pA/rtHz target.
    * - DR-7
      - SKY130 faults cannot fail, and a pending fault blocks every release
      - high
      - On SKY130, w1_halved still leaves at least 2.0 GHz against 1.5 GHz and w6_third still leaves at least 41 dBOhm against 40. Neither fault fails its row, and a fault row left pending blocks every release.
      - The sizing report gives the expected faulted figures at every corner before layout. SKY130 margins go to noise and power and are never weakened to catch a fault. The Verilog-A comparison with the extracted netlist (0.5 dB and 10 %) catches a fault that moves gain or bandwidth beyond it.
-     - Not yet covered. The amplifier schematic, sizing script and benches issue will cover it with the faulted figures in the sizing report, and the faults check of sign-off on both kits once the fault entries exist.
+     - The sizing reports print the gain and bandwidth with W1 halved and W6 cut to a third at seven corners. On SKY130 neither fault fails its own row (W1 halved keeps 1.74 GHz, W6 third keeps 51.1 dBOhm, though its bandwidth falls to 0.99 GHz), so both stay listed misses until layout and the Verilog-A comparison. On SG13G2 the bandwidth row fails without the fault. The w1_halved and w6_third entries of both amplifier configurations run in CI; before layout signoff reports that their rows fail without the fault.
    * - DR-8
      - The primitive configurations could not pass as kind cells
      - high
@@ -72,5 +74,29 @@ The amplifier is not built yet, so its rows are not yet covered and each of them
      - OUT is unloaded in every amplifier testbench
      - high
      - The testbenches leave OUT open, so the bandwidth row can pass while the amplifier misses it once the limiting amplifier is attached. About 200 Ohm at OUT into 100 fF of gate and wiring adds a pole near 8 GHz. An ideal first-order 5.1 GHz source behind 200 Ohm gives 5.09 GHz with OUT open and 3.95 GHz with 100 fF on OUT, 1.5 dB down at 5.1 GHz (deck tests/cases/sr1_output_load.sp).
-     - Not built yet. The amplifier testbenches and sizing runs will carry 100 fF from OUT to VSS (the limiting amplifier's input and wiring, as the case assumes), and the port table of the amplifier's datasheet will give it as the maximum load on OUT.
-     - Not yet covered. The amplifier benches issue will cover it.
+     - The amplifier testbenches and sizing runs carry 100 fF from OUT to VSS (the limiting amplifier's input and wiring, as the case assumes). The port table of the amplifier's datasheet will give it as the maximum load on OUT once the datasheet exists.
+     - The amplifier benches and every sizing run place 100 fF from OUT to VSS (tia::front), and signoff runs the ac and noise benches with it on both kits.
+   * - PR-1
+     - SKY130 resistor strips make no body noise in ngspice
+     - high
+     - The body of a res_xhigh_po strip is a behavioural resistor, which ngspice leaves noiseless, so a lone strip of w 0.35 and l 5 reads about 2 nV/rtHz against 25 nV/rtHz.
+     - The noise bench adds the body noise of Rf, Rg and Rb as a current across each strip, from a noisy stand-in of the body's share of a twin kit strip at the bench's corner (tia::body_noise). The block holds no ideal element.
+     - Case strip_with_body_noise holds a lone strip with the correction to 4kT/R within 5 %, and case strip_without_body_noise_reads_low shows the same strip under half of it without. On SG13G2 the rppd model is noisy, and case strip_model_noise holds it to 4kT/R with no correction.
+   * - PR-2
+     - SG13G2 noise is out of reach at every probed point
+     - high
+     - The best probed point read 67.6 pA/rtHz at ff, 125 C against 40.
+     - None that eases a row. The SG13G2 design study records three attempts (high overdrive in M3 to M6, a long M7 with a small Rg, early current gain). The kept point reads 52.3 pA/rtHz at ss, 125 C with the allowance.
+     - The per-device table of the SG13G2 sizing report (M4 27 %, Rg 14 %, M5 14 %, M7 13 % at ss, 125 C) and input_noise/schematic in signoff, which stays pending with its figure.
+   * - PR-3
+     - W1 halved leaves SKY130 bandwidth almost unchanged
+     - medium
+     - The loop re-biases M1 to about the same current density, so halving W1 moves the worst bandwidth only slightly.
+     - As DR-7. The w1_halved entry stays in and its miss is listed with the faulted figure, and the w1_halved_model entry will catch the fault through the Verilog-A comparison once the model exists.
+     - The SKY130 sizing report at seven corners (W1 halved gives 1.74 GHz at worst, against 1.51 GHz unfaulted) and the w1_halved entry of signoff/tia_sky130.toml.
+   * - SZ-1
+     - Three simple mirrors hold the gain well under the product K/gm7
+     - high
+     - The ac gain at tt is about 0.81 of A_R on SKY130 and 0.47 on SG13G2, against the 0.8 that the 20 % check allows. Each mirror passes less signal current than its drawn ratio, because the diode of each stage shares its node with the output conductance of the device that drives it, and the two sides of each mirror sit at different drain voltages. Rf loading comes on top (0.95 of A_R on SKY130 at Rf = 50 A_R, 0.80 on SG13G2). The SG13G2 low-voltage NMOS keeps a gm/gds under about 25 at every length up to 0.5 um, so there the nodes lose 8 to 22 % each and length cannot buy it back. On SKY130, longer and wider mirrors lifted the ratio from 0.51 to 0.81 (SKY130 design study), at the cost of bandwidth, which keeps 0.008 GHz of margin at its worst corner, and the ratio is still 0.78 at the cold corners.
+     - None on SG13G2 yet. The check keeps its 20 % limit. Reading the product from the operating point's branch currents instead of the drawn ratios, or cascoding the mirrors, would change the architecture and needs a reviewer's reading first.
+     - Case sizing_check_tt (a listed miss, failing on SG13G2 only) and the closed-loop gain table of each sizing report.

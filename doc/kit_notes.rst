@@ -60,6 +60,23 @@ ngspice and the models
 * A current-starved load shows about twice its mid-swing gate capacitance at a rail operating point, because mid-swing its channels sit on nodes that only the limiters feed and that follow the gate.
   C V / I with the capacitance averaged over the two rails reads 16 % (SG13G2) to 26 % (SKY130) above the simulated delay of the middle inverter.
 * Tcl's ``auto_execok`` keeps its answer, so a test that hides ngspice from PATH must clear ``auto_execs`` first.
+* The body of a SKY130 ``res_xhigh_po`` strip is a behavioural resistor whose value depends on its own voltage, and ngspice gives such an element no thermal noise.
+  Only the two heads are noisy, so a lone strip of w 0.35 and l 5 reads about 2 nV/rtHz against 25 nV/rtHz from 4kT R.
+  The amplifier's noise bench adds the body noise back as a current across each strip from a noisy stand-in resistor (``tia::body_noise``), whose value is the body's share of a twin strip of the kit model at the bench's corner.
+  The rppd model of SG13G2 is noisy and needs no stand-in.
+* An element line may name a net inside a subcircuit by its flattened name (``xdut.n2``), and ngspice connects it there.
+  The amplifier's design runs put their wiring allowance on inner nets this way, and the noise bench reaches the strips of Rg and Rb.
+* After an ``ac`` analysis the current plot is the AC one, where ``i(V)`` of an operating point reads as a complex zero (``argument out of range for divide``).
+  Go back with ``setplot op1`` before reading the operating point again.
+* ngspice integrates a noise sweep into ``inoise_total`` and ``onoise_total`` only up to the last frequency of the sweep, not to the stop frequency.
+  A logarithmic sweep of 20 points a decade from 1 MHz stops at 1.41 GHz for a 1.5 GHz band and at 4.47 GHz for a 5 GHz band, so an average over the band reads about 3 % low on a lone resistor and 6 % low on the SG13G2 amplifier, whose noise rises towards the band edge.
+  The noise average sweeps linearly, about 2.5 MHz a step, so that the band edge is the last point.
+* A noise analysis with a summary interval (``noise v(out) Iph lin 2001 1e6 5e9 1``) leaves the integrated output noise of every device in the ``noise2`` plot.
+  BSIM4 devices appear as ``onoise_total.m.PATH`` with generators after a dot (``.id``), SKY130 resistors as ``onoise_total_r.PATH`` with ``_thermal`` and ``_1overf`` after it, and the compiled PSP and r3_cmc devices of SG13G2 as ``onoise_total_n.PATH`` with generators after an underscore, some of them named with spaces.
+* The drain current and saturation voltage of an operating point are ``id`` and ``vdsat`` in BSIM4 (SKY130) but ``ids`` and ``vdss`` in PSP (SG13G2).
+* Magic's Tcl has no ``clock`` command.
+* SKY130 mirrors at L = 0.15 or 0.3 um lose 10 to 15 % of their current gain to drain-induced barrier lowering and output conductance, both in DC (drain voltages of the two sides differ) and in small signal (the output drain swings).
+  Three such mirrors in a row put the amplifier's gain 30 to 50 % under the product K / gm7, which the 20 % sizing check does not allow.
 
 Sign-off
 --------

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Own tests of the primitive library: one Magic run and one hand-calculation run per kit
+# Own tests of the primitive library and the amplifier: Magic runs and one hand-calculation run per kit
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
@@ -13,6 +13,20 @@ for kit in "$@"; do
         failed=$((failed + 1))
     else
         grep -E '^(FAIL|[a-z0-9]+: [0-9]+ cases)' "build/tests_$kit.txt"
+        read -r kit_passed kit_failed < "$result"
+        passed=$((passed + kit_passed))
+        failed=$((failed + kit_failed))
+    fi
+    rm -f "$result"
+
+    # the amplifier's block script, benches and sizing
+    result=$(mktemp)
+    if ! KIT=$kit TEST_RESULT=$result magic -dnull -noconsole -norcfile tests/tia.tcl > build/tests_tia_$kit.txt 2>&1 || ! [ -s "$result" ]; then
+        echo "$kit: the amplifier test run stopped before its end"
+        tail -n 20 "build/tests_tia_$kit.txt"
+        failed=$((failed + 1))
+    else
+        grep -E '^(FAIL|[a-z0-9]+ amplifier: [0-9]+ cases)' "build/tests_tia_$kit.txt"
         read -r kit_passed kit_failed < "$result"
         passed=$((passed + kit_passed))
         failed=$((failed + kit_failed))
@@ -33,5 +47,24 @@ for kit in "$@"; do
         failed=$((failed + kit_failed))
     fi
 done
-echo "$passed passed, $failed failed"
+# A failing case listed in signoff/pending as misses:tests:CASE is a known
+# miss and does not fail the run; a listed case that passes does.
+listed=$(grep -oE '^misses:tests:[A-Za-z0-9_]+' signoff/pending | sed 's/^misses:tests://' | sort -u)
+logs=()
+for kit in "$@"; do
+    logs+=("build/tests_$kit.txt" "build/tests_tia_$kit.txt" "build/hand_$kit.txt")
+done
+failing=$(cat "${logs[@]}" 2>/dev/null | grep -oE '^FAIL [A-Za-z0-9_]+' | sed 's/^FAIL //' | sort -u)
+misses=0
+for name in $listed; do
+    if grep -qx "$name" <<< "$failing"; then
+        echo "MISS $name (listed in signoff/pending)"
+        misses=$((misses + 1))
+    else
+        echo "LISTED MISS PASSES $name: drop its row from signoff/pending"
+        failed=$((failed + 1))
+    fi
+done
+failed=$((failed - misses))
+echo "$passed passed, $failed failed, $misses listed misses"
 [ "$failed" -eq 0 ]

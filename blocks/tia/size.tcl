@@ -1,0 +1,581 @@
+# Sizing of the amplifier from the operating point at the seven corners
+# Run as: KIT=sky130 magic -dnull -noconsole -norcfile blocks/tia/size.tcl
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require elan
+source [file join $root scripts ngspice.tcl]
+source [file join $root blocks tia tia.tcl]
+source [file join $root blocks tia benches.tcl]
+
+namespace eval sizing {
+    variable corners {
+        tt {tt 27} tt_cold {tt -40} tt_hot {tt 125}
+        ss_cold {ss -40} ss_hot {ss 125} ff_cold {ff -40} ff_hot {ff 125}
+    }
+
+    # operating-point names of one finger: the device path and its current and saturation voltage
+    variable probes {
+        sky130 {device @m.%s.msky130_fd_pr__%sfet_01v8 id id vdsat vdsat}
+        sg13g2 {device @n.%s.nsg13_lv_%smos id ids vdsat vdss}
+    }
+
+    # Each plan fixes the mirrors, the lengths and the resistor widths. The
+    # script solves the load's finger width for the output level at ss,
+    # -40 C (the headroom of M6) and Rb for the lowest A_R over the corners,
+    # and sets Rf and Rg from A_R and gm7 at tt.
+    variable plans {
+        sky130 {
+            sizes {
+                input     {type n w 3 l 0.3 ratio 4:8 dummies 1 copies 2}
+                middle    {type p w 4 l 0.3 ratio 8:8 dummies 1 copies 2}
+                output    {type n w 4 l 0.3 ratio 6:6 dummies 1}
+                load      {type p w 2.65 l 0.4 fingers 16 rg 2500 rg_w 1.41 copies 2}
+                feedback  {w 0.35 value 35000}
+                bias      {type p w 2 l 0.5 ratio 2:8 dummies 1}
+                reference {w 0.69 value 7500}
+            }
+            start {load_w 2.65 reference 7500}
+            target {gain 705 vout 0.58 rf_ratio 50 rise 6}
+        }
+        sg13g2 {
+            sizes {
+                input     {type n w 2.32 l 0.13 ratio 4:6 dummies 1 copies 2}
+                middle    {type p w 3.07 l 0.13 ratio 6:4 dummies 1}
+                output    {type n w 0.92 l 0.13 ratio 2:6 dummies 1 copies 2}
+                load      {type p w 3.77 l 0.2 fingers 16 rg 1046 rg_w 0.5}
+                feedback  {w 0.5 value 4673}
+                bias      {type p w 2.7 l 0.65 ratio 1:5 dummies 1}
+                reference {w 0.5 value 4530}
+            }
+            start {load_w 3.77 reference 4530}
+            target {gain 480 vout 0.546 rf_ratio 8.2 rise 5.5}
+        }
+    }
+}
+
+# sizes
+
+# The mirror gains ahead of each branch, from the finger ratios
+proc sizing::gains {sizes} {
+    set gains {}
+    foreach part {input middle output bias} {
+        lassign [split [dict get $sizes $part ratio] :] a b
+        dict set gains $part [expr {double($b) / $a}]
+    }
+    dict set gains K [expr {[dict get $gains input] * [dict get $gains middle] * [dict get $gains output]}]
+    return $gains
+}
+
+# Finger counts of each device of the block, copies included
+proc sizing::fingers {sizes} {
+    set counts {}
+    foreach {part reference output} {input M1 M2 middle M3 M4 output M5 M6 bias Mr Mb} {
+        lassign [split [dict get $sizes $part ratio] :] a b
+        set copies [expr {[dict exists $sizes $part copies] ? [dict get $sizes $part copies] : 1}]
+        dict set counts $reference [expr {$a * $copies}]
+        dict set counts $output [expr {$b * $copies}]
+    }
+    set copies [expr {[dict exists $sizes load copies] ? [dict get $sizes load copies] : 1}]
+    dict set counts M7 [expr {[dict get $sizes load fingers] * $copies}]
+    return $counts
+}
+
+# The sizes of a plan with the solved load width, Rb, Rf and Rg
+proc sizing::sizes_of {plan solved} {
+    set sizes [dict get $plan sizes]
+    dict set sizes load w [dict get $solved load_w]
+    dict set sizes reference value [dict get $solved reference]
+    foreach key {feedback rg} part {feedback load} field {value rg} {
+        if {[dict exists $solved $key]} {
+            dict set sizes $part $field [dict get $solved $key]
+        }
+    }
+    return $sizes
+}
+
+# operating point
+
+# The first finger of a device in the schematic, as its ngspice path
+proc sizing::finger {schematic part role} {
+    set cell [dict get $schematic cells ${part}1]
+    if {![regexp -line "^(X$role\\d+) " [dict get $cell spice] -> name]} {
+        error "sizing: $part has no finger X$role"
+    }
+    return "xdut.x${part}1.[string tolower $name]"
+}
+
+# Deck lines that print the operating point as figures
+proc sizing::op_lines {kit schematic sizes} {
+    variable probes
+    set probe [dict get $probes $kit]
+    set counts [fingers $sizes]
+    set lines {}
+    foreach {device part role type} {
+        M1 input a n  M2 input b n  M3 middle a p  M4 middle b p
+        M5 output a n  M6 output b n  M7 load b p  Mb bias b p
+    } {
+        set path [format [dict get $probe device] [finger $schematic $part $role] $type]
+        set count [dict get $counts $device]
+        set id [dict get $probe id]
+        set vdsat [dict get $probe vdsat]
+        lappend lines "let i_$device = abs($path\[$id\]) * $count" \
+            "echo i_$device = \$&i_$device" \
+            "let gm_$device = abs($path\[gm\]) * $count" \
+            "echo gm_$device = \$&gm_$device" \
+            "let vth_$device = abs($path\[vth\])" \
+            "echo vth_$device = \$&vth_$device" \
+            "let headroom_$device = abs($path\[vds\]) - abs($path\[$vdsat\])" \
+            "echo headroom_$device = \$&headroom_$device" \
+            "let gds_$device = abs($path\[gds\]) * $count" \
+            "echo gds_$device = \$&gds_$device"
+    }
+    foreach net {in out} {
+        lappend lines "let v_$net = v($net)" "echo v_$net = \$&v_$net"
+    }
+    set rf [dict get $sizes feedback value]
+    lappend lines "let i_rf = (v(in) - v(out)) / $rf" "echo i_rf = \$&i_rf"
+    return $lines
+}
+
+# One run at a corner: the operating point, and with full set the gain,
+# bandwidth, noise and power with the wiring allowance in place
+proc sizing::run {kit schematic sizes corner folder {full 1}} {
+    variable corners
+    lassign [dict get $corners $corner] process temp
+    set lines [tia::front $schematic 1]
+    set control [list op {*}[op_lines $kit $schematic $sizes]]
+    if {$full} {
+        lassign [tia::body_noise [tia::strips $schematic xdut]] noise_lines noise_control
+        lappend lines {*}$noise_lines
+        lappend control {*}[tia::ac_figures ""] "setplot op1" {*}$noise_control {*}[tia::noise_average Iph] \
+            "setplot op1" "alter Iph dc = 50e-6" op \
+            "let power = -i(Vdd) * v(vdd) * 1000" "echo power_mw = \$&power"
+    }
+    set deck [tia::deck "* sizing run of the amplifier at $corner" $lines $control]
+    set netlist [file join $folder tia.spice]
+    file mkdir $folder
+    ngspice::write $netlist "* sizing netlist\n[dict get $schematic spice]"
+    set figures [ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process]
+    return [derive $sizes $figures]
+}
+
+# Figures that follow from the operating point: A_R, the loop terms of the
+# closed-loop gain, and the expected gain
+proc sizing::derive {sizes figures} {
+    set values {}
+    dict for {name list} $figures {
+        dict set values $name [lindex $list 0]
+    }
+    foreach device {M1 M2 M3 M4 M5 M6 M7 Mb} {
+        foreach quantity {i gm gds} {
+            if {![dict exists $values ${quantity}_$device]} {
+                error "sizing: the run printed no ${quantity}_$device"
+            }
+        }
+    }
+    foreach name {gm_M1 gm_M7 i_M1 i_M6 i_M7} {
+        if {[dict get $values $name] <= 0} {
+            error "sizing: $name is [dict get $values $name], the block is not biased"
+        }
+    }
+    set K [dict get [gains $sizes] K]
+    set rf [dict get $sizes feedback value]
+    set gm1 [dict get $values gm_M1]
+    set gm7 [dict get $values gm_M7]
+    set product [expr {$K / $gm7}]
+    set loop [expr {1 - 1 / ($K * $gm1 * $rf)}]
+    set loading [expr {1 + ($product + 1 / $gm7 + 1 / $gm1) / $rf}]
+    dict set values product $product
+    dict set values loop $loop
+    dict set values loading $loading
+    dict set values expected [expr {$product * $loop / $loading}]
+    dict set values ratio_76 [expr {[dict get $values i_M7] / [dict get $values i_M6]}]
+    dict set values current_gain [expr {[dict get $values i_M6] / [dict get $values i_M1]}]
+    dict set values conductance [expr {$gm7 + [dict get $values gds_M6] + [dict get $values gds_M7]}]
+
+    # the same product with each node's output conductances, as the mirrors see them
+    set v $values
+    set input [expr {[dict get $v gm_M1] + [dict get $v gds_M1] + [dict get $v gds_Mb]}]
+    set n2 [expr {[dict get $v gm_M3] + [dict get $v gds_M3] + [dict get $v gds_M2]}]
+    set n4 [expr {[dict get $v gm_M5] + [dict get $v gds_M5] + [dict get $v gds_M4]}]
+    dict set values small_signal [expr {[dict get $v gm_M2] * [dict get $v gm_M4] * [dict get $v gm_M6]
+        / ($input * $n2 * $n4 * [dict get $values conductance])}]
+    return $values
+}
+
+# The sizing check: the measured mid-band gain against the product
+# K / gm7, more than limit apart (as a fraction) is a failure
+proc sizing::check {measured product {limit 0.20}} {
+    foreach value [list $measured $product] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizing check: cannot compare '$measured' with '$product'"
+        }
+    }
+    set error [expr {$measured / $product - 1}]
+    if {abs($error) > $limit} {
+        error [format "sizing check: the measured gain %.4g Ohm is %+.1f %% off the product %.4g Ohm, beyond %g %%" \
+            $measured [expr {100 * $error}] $product [expr {100 * $limit}]]
+    }
+    return [format %.4f $error]
+}
+
+# solver
+
+# Solve the load width and Rb. Conditions: the lowest A_R over gain_corners
+# meets the target gain, and OUT sits at the target at the level corner.
+proc sizing::solve {kit plan start folder {gain_corners ""} {level_corner ss_cold} {steps 30}} {
+    variable corners
+    if {$gain_corners eq ""} {
+        set gain_corners [dict keys $corners]
+    }
+    set target [dict get $plan target]
+    set vdd [dict get $elan::kit vdd]
+    lassign [elan::size_range p w] w_min w_max
+    set solved $start
+    for {set step 1} {$step <= $steps} {incr step} {
+        set sizes [sizes_of $plan $solved]
+        set schematic [tia::schematic $sizes]
+        set lowest {}
+        set level {}
+        set typical {}
+        foreach corner [lsort -unique [concat $gain_corners $level_corner tt]] {
+            set values [run $kit $schematic $sizes $corner $folder 0]
+            if {$corner in $gain_corners && ($lowest eq "" || [dict get $values product] < $lowest)} {
+                set lowest [dict get $values product]
+            }
+            if {$corner eq $level_corner} {
+                set level $values
+            }
+            if {$corner eq "tt"} {
+                set typical $values
+            }
+        }
+
+        # Rb: A_R goes as 1/I1, and I1 as 1/Rb. The step is damped, because
+        # Rf and the load move with it.
+        set reference [expr {[dict get $solved reference] * pow([dict get $target gain] / $lowest, 0.8)}]
+        set reference [expr {round($reference)}]
+
+        # load width: square law on M7's overdrive at the level corner
+        set overdrive [expr {$vdd - [dict get $level v_out] - [dict get $level vth_M7]}]
+        set wanted [expr {$vdd - [dict get $target vout] - [dict get $level vth_M7]}]
+        if {$overdrive <= 0 || $wanted <= 0} {
+            error [format "sizing: M7 has no overdrive at %s (%.3f V now, %.3f V wanted)" $level_corner $overdrive $wanted]
+        }
+        set load_w [expr {[dict get $solved load_w] * pow($overdrive / $wanted, 2)}]
+        set load_w [expr {min($w_max, max($w_min, round($load_w * 200.0) / 200.0))}]
+
+        set rf [expr {round([dict get $target rf_ratio] * [dict get $typical product])}]
+        set rg [expr {round([dict get $target rise] / [dict get $typical gm_M7])}]
+        set next [dict create load_w $load_w reference $reference feedback $rf rg $rg]
+        # settled when both conditions hold and the sizes no longer move
+        set settled [expr {abs($lowest / [dict get $target gain] - 1) < 0.005
+            && abs([dict get $level v_out] - [dict get $target vout]) < 0.005
+            && abs($load_w - [dict get $solved load_w]) < 0.0051
+            && abs($reference / double([dict get $solved reference]) - 1) < 0.005
+            && [dict exists $solved feedback] && abs($rf / double([dict get $solved feedback]) - 1) < 0.01}]
+        puts stderr [format "sizing step %d: lowest A_R %.1f Ohm, OUT %.3f V at %s, next %s" $step $lowest [dict get $level v_out] $level_corner $next]
+        if {$load_w == [dict get $solved load_w] && ($load_w == $w_min || $load_w == $w_max)
+                && abs([dict get $level v_out] - [dict get $target vout]) >= 0.005} {
+            error [format "sizing: OUT stays at %.3f V at %s against %.3f V, with the load's finger width at the end of its range (%g um); the plan needs other fingers or copies for M7" \
+                [dict get $level v_out] $level_corner [dict get $target vout] $load_w]
+        }
+        set solved $next
+        if {$settled} {
+            return [dict create solved $solved steps $step sizes [sizes_of $plan $solved]]
+        }
+    }
+    error "sizing: no settled sizes after $steps steps"
+}
+
+# faults and noise shares
+
+# The sizes with a planted fault: W1 halved or W6 cut to a third
+proc sizing::faulted {sizes fault} {
+    switch -- $fault {
+        w1_halved {
+            set part input
+            lassign [split [dict get $sizes input ratio] :] a b
+            if {$a % 2} {
+                error "sizing: W1 of $a fingers cannot be halved"
+            }
+            set a [expr {$a / 2}]
+        }
+        w6_third {
+            set part output
+            lassign [split [dict get $sizes output ratio] :] a b
+            if {$b % 3} {
+                error "sizing: W6 of $b fingers cannot be cut to a third"
+            }
+            set b [expr {$b / 3}]
+        }
+        default {
+            error "sizing: unknown fault '$fault'"
+        }
+    }
+    dict set sizes $part ratio $a:$b
+    return $sizes
+}
+
+# Each device's share of the integrated output noise, from the per-device
+# totals that a noise run with a summary prints. Fingers, copies and the
+# stand-ins of the body noise add to their device.
+proc sizing::noise_shares {text} {
+    set totals {}
+    foreach line [split $text \n] {
+        if {[regexp {^onoise_total[._](\S+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set totals $name $value
+        } elseif {[regexp {^onoise_total = (\S+)$} [string trim $line] -> value]} {
+            set whole $value
+        }
+    }
+    if {![info exists whole] || [dict size $totals] == 0} {
+        error "sizing: the noise run printed no per-device totals"
+    }
+    set roles {
+        input {a M1 b M2} middle {a M3 b M4} output {a M5 b M6} bias {a Mr b Mb}
+        load {b M7 rg Rg}
+    }
+    set rails {feedback Rf reference Rb load Rg}
+    set shares {}
+    set names [dict keys $totals]
+    foreach name $names {
+        # a generator inside a device repeats the device's name as its prefix
+        set parent 0
+        foreach other $names {
+            if {$other ne $name && [string first $other $name] == 0 && [regexp {^[._]} [string range $name [string length $other] end]]} {
+                set parent 1
+                break
+            }
+        }
+        if {$parent} {
+            continue
+        }
+        set value [dict get $totals $name]
+        set device ""
+        if {[regexp {^rbody_([a-z]+)\d+$} $name -> part]} {
+            set device [dict get $rails $part]
+        } elseif {[regexp {xdut\.x([a-z]+)\d+\.x(rg|[abd])} $name -> part role]} {
+            if {$role eq "d"} {
+                set device dummies
+            } elseif {$part in {feedback reference}} {
+                set device [dict get $rails $part]
+            } else {
+                set device [dict get $roles $part $role]
+            }
+        } elseif {[regexp {xdut\.x(feedback|reference)\d+\.} $name -> part]} {
+            set device [dict get $rails $part]
+        } else {
+            continue
+        }
+        set before [expr {[dict exists $shares $device] ? [dict get $shares $device] : 0.0}]
+        dict set shares $device [expr {$before + $value ** 2 / $whole ** 2}]
+    }
+    return $shares
+}
+
+# report
+
+proc sizing::ohm {db} {
+    return [expr {10 ** ($db / 20.0)}]
+}
+
+proc sizing::table {header rows} {
+    set widths {}
+    foreach column $header {
+        lappend widths [string length $column]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row [concat [list $header] [list {}] $rows] {
+        if {$row eq ""} {
+            lappend lines $rule
+            continue
+        }
+        set cells {}
+        set index 0
+        foreach cell $row {
+            lappend cells [format "%-*s" [lindex $widths $index] $cell]
+            incr index
+        }
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc sizing::main {kit} {
+    global root
+    variable plans
+    variable corners
+    elan::use_kit $kit
+    set plan [dict get $plans $kit]
+    set folder [file join $root build $kit sizing]
+    set result [solve $kit $plan [dict get $plan start] $folder]
+    set sizes [dict get $result sizes]
+    set schematic [tia::schematic $sizes]
+    set band [dict get $elan::kit band]
+    set limits [dict create sky130 {bandwidth 1.5 power 4.0 power_target 3.4} sg13g2 {bandwidth 5.0 power 3.0 power_target 2.6}]
+    set limit [dict get $limits $kit]
+    set bandwidth_target [expr {$kit eq "sg13g2" ? 5.5 : [dict get $limit bandwidth]}]
+
+    set figures {}
+    foreach corner [dict keys $corners] {
+        dict set figures $corner [run $kit $schematic $sizes $corner [file join $folder design]]
+    }
+    set faults {}
+    foreach fault {w1_halved w6_third} {
+        set faulty [faulted $sizes $fault]
+        set faulty_schematic [tia::schematic $faulty]
+        foreach corner [dict keys $corners] {
+            dict set faults $fault $corner [run $kit $faulty_schematic $faulty $corner [file join $folder $fault]]
+        }
+    }
+    # the design's own cells again, after the faulted ones
+    set schematic [tia::schematic $sizes]
+
+    # noise shares at the noisiest corner
+    set noisiest [lindex [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap corner [dict keys $corners] {
+        list $corner [dict get $figures $corner in_avg_pa_rthz]}]]] 0]
+    set shares [noise_share_run $kit $schematic $sizes $noisiest [file join $folder shares]]
+
+    write_sizes $kit $sizes $result
+    write_report $kit $sizes $result $figures $faults $noisiest $shares $limit $bandwidth_target
+}
+
+# A noise run at one corner with the per-device summary
+proc sizing::noise_share_run {kit schematic sizes corner folder} {
+    variable corners
+    lassign [dict get $corners $corner] process temp
+    lassign [tia::body_noise [tia::strips $schematic xdut]] noise_lines noise_control
+    set control [list op {*}$noise_control [lindex [tia::noise_average Iph out 1] 0] "setplot noise2" "print all" "echo done = 1"]
+    set deck [tia::deck "* noise shares of the amplifier at $corner" [concat [tia::front $schematic 1] $noise_lines] $control]
+    set netlist [file join $folder tia.spice]
+    file mkdir $folder
+    ngspice::write $netlist "* sizing netlist\n[dict get $schematic spice]"
+    ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process
+    set channel [open [file join $folder $corner run.out]]
+    set text [read $channel]
+    close $channel
+    return [noise_shares $text]
+}
+
+proc sizing::write_sizes {kit sizes result} {
+    global root
+    set lines [list "# Generated by blocks/tia/size.tcl for $kit (make KIT=$kit size), [dict get $result steps] steps" "set sizes \{"]
+    foreach part {input middle output load feedback bias reference} {
+        lappend lines [format "    %-9s \{%s\}" $part [dict get $sizes $part]]
+    }
+    lappend lines "\}"
+    ngspice::write [file join $root blocks tia sizes_$kit.tcl] "[join $lines \n]\n"
+}
+
+proc sizing::write_report {kit sizes result figures faults noisiest shares limit bandwidth_target} {
+    global root
+    variable corners
+    set gains [gains $sizes]
+    set band [expr {[dict get $elan::kit band] / 1e9}]
+    set worst [dict create zt {} bw {} noise {} power {}]
+    set lines [list ".. Generated by blocks/tia/size.tcl (make KIT=$kit size); do not edit" "" \
+        "Amplifier sizing on $kit" [string repeat = [string length "Amplifier sizing on $kit"]] "" \
+        [format "The sizing settled in %d steps. K = %g (input %g, middle %g, output %g), Rf = %d Ohm, Rg = %d Ohm, Rb = %d Ohm and the load's finger width is %g um." \
+            [dict get $result steps] [dict get $gains K] [dict get $gains input] [dict get $gains middle] [dict get $gains output] \
+            [dict get $sizes feedback value] [dict get $sizes load rg] [dict get $sizes reference value] [dict get $sizes load w]] \
+        "Every figure below is from the schematic with the 100 fF load, 30 fF of wiring at IN and 10 fF at every other net, including the gate of M7." ""]
+
+    lappend lines "Operating point" "---------------" ""
+    set rows {}
+    foreach corner [dict keys $corners] {
+        set f [dict get $figures $corner]
+        lappend rows [list $corner [format %.1f [expr {1e6 * [dict get $f i_M1]}]] [format %.1f [expr {1e6 * [dict get $f i_Mb]}]] \
+            [format %+.1f [expr {1e6 * [dict get $f i_rf]}]] [format %.3f [dict get $f ratio_76]] \
+            {*}[lmap device {Mb M2 M4 M6} {format %.0f [expr {1000 * [dict get $f headroom_$device]}]}] \
+            [format %.3f [dict get $f v_in]] [format %.3f [dict get $f v_out]]]
+    }
+    lappend lines [table {corner "I1 uA" "Ib uA" "Rf uA" I7/I6 "Mb mV" "M2 mV" "M4 mV" "M6 mV" "IN V" "OUT V"} $rows] "" \
+        "The Rf current flows from IN to OUT when positive. The millivolt columns are Vds - Vdsat of each device." ""
+
+    lappend lines "Closed-loop gain" "----------------" ""
+    set rows {}
+    foreach corner [dict keys $corners] {
+        set f [dict get $figures $corner]
+        set measured [ohm [dict get $f zt_dbohm]]
+        lappend rows [list $corner [format %.1f [dict get $f product]] [format %.4f [dict get $f loop]] [format %.4f [dict get $f loading]] \
+            [format %.1f [dict get $f expected]] [format %.1f $measured] [format %.3f [expr {$measured / [dict get $f product]}]]]
+    }
+    lappend lines [table {corner "A_R Ohm" "1 - 1/(K gm1 Rf)" "1 + (A_R + 1/gm7 + 1/gm1)/Rf" "Zt expected" "Zt measured" "measured/A_R"} $rows] ""
+
+    lappend lines "Design targets" "--------------" ""
+    set rows {}
+    foreach corner [dict keys $corners] {
+        set f [dict get $figures $corner]
+        lappend rows [list $corner [format %.2f [dict get $f zt_dbohm]] [format %.3f [dict get $f bw_ghz]] [format %.2f [dict get $f peaking_db]] \
+            [format %.2f [dict get $f in_avg_pa_rthz]] [format %.3f [dict get $f power_mw]]]
+        foreach {key figure better} {zt zt_dbohm high bw bw_ghz high noise in_avg_pa_rthz low power power_mw low} {
+            set value [dict get $f $figure]
+            set now [dict get $worst $key]
+            if {$now eq "" || ($better eq "high" ? $value < [lindex $now 1] : $value > [lindex $now 1])} {
+                dict set worst $key [list $corner $value]
+            }
+        }
+    }
+    lappend lines [table {corner "Zt dBOhm" "-3 dB GHz" "peaking dB" "noise pA/rtHz" "power mW"} $rows] ""
+    set rows {}
+    foreach {key name target unit better} [list zt transimpedance 40 dBOhm high bw bandwidth $bandwidth_target GHz high \
+            noise input_noise 34 pA/rtHz low power power [dict get $limit power_target] mW low] {
+        lassign [dict get $worst $key] corner value
+        set margin [expr {$better eq "high" ? $value - $target : $target - $value}]
+        lappend rows [list $name $corner [format %.3f $value] "[expr {$better eq "high" ? ">=" : "<="}] $target $unit" \
+            [format %+.3f $margin] [expr {$margin >= 0 ? "met" : "missed"}]]
+    }
+    lappend lines [table {row "worst corner" figure target margin verdict} $rows] ""
+
+    lappend lines "Planted faults" "--------------" ""
+    set rows {}
+    set fails {w1_halved,zt 0 w1_halved,bw 0 w6_third,zt 0 w6_third,bw 0}
+    foreach corner [dict keys $corners] {
+        set row [list $corner]
+        foreach fault {w1_halved w6_third} {
+            set f [dict get $faults $fault $corner]
+            lappend row [format %.2f [dict get $f zt_dbohm]] [format %.3f [dict get $f bw_ghz]]
+            if {[dict get $f zt_dbohm] < 40} {
+                dict incr fails $fault,zt
+            }
+            if {[dict get $f bw_ghz] < [dict get $limit bandwidth]} {
+                dict incr fails $fault,bw
+            }
+        }
+        lappend rows $row
+    }
+    lappend lines [table {corner "W1 halved dBOhm" "W1 halved GHz" "W6 third dBOhm" "W6 third GHz"} $rows] "" \
+        [format "With W1 halved the transimpedance row fails at %d of 7 corners and the bandwidth row at %d. With W6 cut to a third they fail at %d and %d." \
+            [dict get $fails w1_halved,zt] [dict get $fails w1_halved,bw] [dict get $fails w6_third,zt] [dict get $fails w6_third,bw]] ""
+
+    lappend lines "Noise by device" "---------------" ""
+    set total [dict get $figures $noisiest in_avg_pa_rthz]
+    set rows {}
+    foreach {device share} [lsort -real -decreasing -stride 2 -index 1 $shares] {
+        lappend rows [list $device [format %.1f [expr {100 * $share}]] [format %.2f [expr {$total * sqrt($share)}]]]
+    }
+    lappend lines [format "The noisiest corner is %s, at %.2f pA/rtHz. Each device's share is its part of the output noise integrated from 1 MHz to %g GHz, fingers, copies and the added body noise included, and the last column is that share of the input-referred figure (the square root of the share times the total)." \
+        $noisiest $total $band] "" \
+        [table {device "share %" "pA/rtHz"} $rows] ""
+    ngspice::write [file join $root doc sizing_$kit.rst] [join $lines \n]
+}
+
+if {[info exists env(KIT)] && ![info exists tia_library_only]} {
+    if {[catch {sizing::main $env(KIT)} message]} {
+        puts stderr "sizing: $message"
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}

@@ -1,0 +1,207 @@
+# Tests of the amplifier's block script, benches and sizing on one kit
+# Run as: KIT=sky130 TEST_RESULT=file magic -dnull -noconsole -norcfile tests/tia.tcl
+
+set tia_library_only 1
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root blocks tia size.tcl]
+source [file join $root blocks tia build.tcl]
+source [file join $root tests harness.tcl]
+
+set kit $env(KIT)
+set outfile $env(TEST_RESULT)
+set runs [file join $root build $kit tests_tia]
+file delete -force $runs
+elan::use_kit $kit
+set sizes [read_sizes $kit]
+set plan [dict get $sizing::plans $kit]
+
+# A copy of a dict with one value set, leaving the original alone
+proc changed {dictionary args} {
+    dict set dictionary {*}$args
+    return $dictionary
+}
+
+# True when measured lies within a fraction tolerance of expected
+proc agrees {measured expected tolerance} {
+    if {![string is double -strict $measured] || ![string is double -strict $expected] || $expected == 0} {
+        error "agrees: cannot compare '$measured' with '$expected'"
+    }
+    return [expr {abs(double($measured) / $expected - 1) <= $tolerance}]
+}
+
+# placement
+
+set placed [tia::placement $sizes]
+set copies [expr {[dict exists $sizes input copies] ? [dict get $sizes input copies] : 1}]
+check placement_count {llength $placed} [expr {6 + $copies + ([dict exists $sizes load copies] ? [dict get $sizes load copies] : 1)}]
+check placement_first {lrange [lindex $placed 0] 0 1} {input1 mirror}
+refuses placement_unknown_part {tia::placement [dict merge $sizes {extra {w 1}}]} "tia: unknown part 'extra'*"
+refuses placement_missing_part {tia::placement [dict remove $sizes feedback]} "tia: sizes have no part 'feedback'"
+refuses placement_copies_zero {tia::placement [changed $sizes load copies 0]} "tia: copies of load must be*"
+refuses placement_copies_many {tia::placement [changed $sizes load copies 9]} "tia: copies of load must be*"
+refuses placement_garbled {tia::placement "input \{w"} "tia: sizes must be a dict*"
+refuses placement_garbled_part {tia::placement [changed $sizes bias "w \{1"]} "tia: the sizes of bias must be a dict*"
+refuses schematic_bad_primitive_size {tia::schematic [changed $sizes output w 9]} "tia: output1: elan mirror: parameter w*"
+
+# schematic
+
+set schematic [tia::schematic $sizes]
+set spice [dict get $schematic spice]
+check schematic_ports {regexp -line {^\.subckt tia IN OUT VDD VSS$} $spice} 1
+check schematic_no_m {regexp -nocase {\sm=} $spice} 0
+check schematic_feedback {regexp -line {^Xfeedback1 OUT IN VSS polyres_} $spice} 1
+check schematic_reference {regexp -line {^Xreference1 nb VSS VSS polyres_} $spice} 1
+check schematic_load {regexp -line {^Xload1 OUT VDD inductor_p_} $spice} 1
+check schematic_bias {regexp -line {^Xbias1 nb IN VDD mirror_p_} $spice} 1
+check schematic_chain {list [regexp -line {^Xinput1 IN n2 VSS } $spice] [regexp -line {^Xmiddle1 n2 n4 VDD } $spice] \
+    [regexp -line {^Xoutput1 n4 OUT VSS } $spice]} {1 1 1}
+check schematic_each_cell_once {llength [regexp -all -line -inline {^\.subckt mirror_n_\S+} $spice]} \
+    [llength [lsort -unique [list [dict get $sizes input] [dict get $sizes output]]]]
+
+# faults
+
+check fault_w1_halved {lindex [split [dict get [sizing::faulted $sizes w1_halved] input ratio] :] 0} \
+    [expr {[lindex [split [dict get $sizes input ratio] :] 0] / 2}]
+check fault_w6_third {lindex [split [dict get [sizing::faulted $sizes w6_third] output ratio] :] 1} \
+    [expr {[lindex [split [dict get $sizes output ratio] :] 1] / 3}]
+refuses fault_w1_odd {sizing::faulted [changed $sizes input ratio 3:6] w1_halved} "sizing: W1 of 3 fingers cannot be halved"
+refuses fault_w6_indivisible {sizing::faulted [changed $sizes output ratio 4:4] w6_third} "sizing: W6 of 4 fingers cannot be cut to a third"
+refuses fault_unknown {sizing::faulted $sizes w7_open} "sizing: unknown fault 'w7_open'"
+
+# sizing check, 20 % either way
+
+check sizing_check_inside_low {sizing::check 80.1 100} -0.1990
+check sizing_check_inside_high {sizing::check 119.9 100} 0.1990
+refuses sizing_check_past_low {sizing::check 79.9 100} "sizing check: the measured gain 79.9 Ohm is -20.1 % off*"
+refuses sizing_check_past_high {sizing::check 120.1 100} "sizing check: the measured gain 120.1 Ohm is +20.1 % off*"
+refuses sizing_check_garbled {sizing::check 1.2.3 100} "sizing check: cannot compare*"
+refuses sizing_check_missing {sizing::check "" 100} "sizing check: cannot compare*"
+refuses sizing_check_zero_product {sizing::check 100 0} "sizing check: cannot compare*"
+
+# operating point figures
+
+set printed {}
+foreach device {M1 M2 M3 M4 M5 M6 M7 Mb} current {2e-4 4e-4 4e-4 4e-4 4e-4 4e-4 4.1e-4 2e-4} gm {4e-3 8e-3 4e-3 4e-3 5e-3 5e-3 2e-3 1e-3} {
+    append printed "i_$device = $current\ngm_$device = $gm\ngds_$device = [expr {$gm / 50}]\n"
+}
+set derived [sizing::derive $sizes [ngspice::figures $printed]]
+set K [dict get [sizing::gains $sizes] K]
+check derive_product {format %.6g [dict get $derived product]} [format %.6g [expr {$K / 2e-3}]]
+check derive_current_gain {dict get $derived current_gain} 2.0
+check derive_expected {format %.6g [dict get $derived expected]} [format %.6g [expr {$K / 2e-3 * (1 - 1 / ($K * 4e-3 * [dict get $sizes feedback value]))
+    / (1 + ($K / 2e-3 + 1 / 2e-3 + 1 / 4e-3) / [dict get $sizes feedback value])}]]
+refuses derive_garbled {sizing::derive $sizes [ngspice::figures "gm_M7 = 1.2.3\ni_M1 = 1e-4"]} "ngspice: figure gm_M7 is not a number*"
+refuses derive_missing_gm7 {sizing::derive $sizes [ngspice::figures [regsub -line {^gm_M7 = .*$} $printed ""]]} "sizing: the run printed no gm_M7"
+refuses derive_unbiased {sizing::derive $sizes [ngspice::figures [regsub -line {^gm_M7 = .*$} $printed "gm_M7 = 0"]]} \
+    "sizing: gm_M7 is 0.0, the block is not biased"
+refuses derive_error_line {ngspice::figures "i_M1 = 1e-4\nError: argument out of range for divide"} "ngspice: the run failed*"
+
+# noise shares: fingers and copies add up, generators inside a device do not count twice
+
+set summary "onoise_total = 2.0e-4
+onoise_total.m.xdut.xinput1.xa2.msky130_fd_pr__nfet_01v8 = 1.0e-4
+onoise_total.m.xdut.xinput1.xa2.msky130_fd_pr__nfet_01v8.id = 0.9e-4
+onoise_total.m.xdut.xinput2.xa2.msky130_fd_pr__nfet_01v8 = 1.0e-4
+onoise_total_r.xdut.xload1.xrg.xr1.x0.rend1 = 1.0e-4
+onoise_total_r.xdut.xload1.xrg.xr1.x0.rend1_thermal = 1.0e-4
+onoise_total_rbody_load1 = 0.5e-4
+onoise_total_r.xdut.xfeedback1.xr1.x0.rend1 = 0.5e-4
+onoise_total.m.xdut.xload1.xb1.msky130_fd_pr__pfet_01v8 = 1.0e-4"
+set shares [sizing::noise_shares $summary]
+check shares_fingers {format %.4f [dict get $shares M1]} 0.5000
+check shares_rg {format %.4f [dict get $shares Rg]} 0.3125
+check shares_rf {format %.4f [dict get $shares Rf]} 0.0625
+check shares_m7 {format %.4f [dict get $shares M7]} 0.2500
+refuses shares_none {sizing::noise_shares "onoise_total = 1e-4"} "sizing: the noise run printed no per-device totals"
+refuses shares_no_total {sizing::noise_shares "onoise_total.m.xdut.xinput1.xa2.m = 1e-4"} "sizing: the noise run printed no per-device totals"
+
+# noise average on a lone resistor, whose density is 4kT/R
+
+set boltzmann 1.380649e-23
+set resistor 10e3
+set deck [tia::deck "* noise average of a lone resistor" [list "Iph 0 in dc 0 ac 1" "R1 in 0 $resistor"] [tia::noise_average Iph in]]
+set density [expr {sqrt(4 * $boltzmann * 300.15 / $resistor) * 1e12}]
+set lone [dict get [ngspice::run $kit [file join $runs lone] $deck {}] in_avg_pa_rthz]
+check noise_average_lone_resistor {agrees $lone $density 0.01} 1
+check noise_average_doubled_fails {agrees $lone [expr {2 * $density}] 0.01} 0
+check noise_average_ends_on_band {string match "noise v(out) Iph lin * 1e6 [format %g [dict get $elan::kit band]]" [lindex [tia::noise_average Iph] 0]} 1
+set hot [dict get [ngspice::run $kit [file join $runs lone_hot] $deck {} 125] in_avg_pa_rthz]
+check noise_average_lone_resistor_hot {agrees $hot [expr {sqrt(4 * $boltzmann * 398.15 / $resistor) * 1e12}] 0.01} 1
+
+# A lone strip of w 0.35 and l 5 (or the kit's narrowest), with and without its body noise
+set strip_w [lindex [elan::resistor widths] 0]
+set strip [elan::polyres [list w $strip_w segments 1 value [expr {round([elan::strip_value $strip_w 5.0])}]]]
+set strip_l [expr [string map [list @body [dict get $strip params body]] [elan::resistor model_l]]]
+set strip_line [format [elan::resistor format] 1 in 0 0 [dict get [elan::resistor models] [expr {[dict exists [elan::resistor models] [format %g $strip_w]] ? [format %g $strip_w] : "*"}]] $strip_w [format %g $strip_l]]
+set value [dict get $strip params drawn]
+set fraction [expr {1 - [expr [string map [list @w $strip_w] [elan::resistor head]]] / $value}]
+lassign [tia::body_noise [list [list lone {in 0} [lindex $strip_line 4] $strip_w [format %g $strip_l] 1 $fraction]]] body_lines body_control
+set plain [tia::deck "* lone strip" [list "Iph 0 in dc 0 ac 1" $strip_line] [tia::noise_average Iph in]]
+set corrected [tia::deck "* lone strip with its body noise" [list "Iph 0 in dc 0 ac 1" $strip_line {*}$body_lines] \
+    [list op {*}$body_control {*}[tia::noise_average Iph in]]]
+set strip_density [expr {sqrt(4 * $boltzmann * 300.15 / $value) * 1e12}]
+set with_body [dict get [ngspice::run $kit [file join $runs strip] $corrected {}] in_avg_pa_rthz]
+set without [dict get [ngspice::run $kit [file join $runs strip_plain] $plain {}] in_avg_pa_rthz]
+check strip_with_body_noise {agrees $with_body $strip_density 0.05} 1
+if {[elan::resistor noiseless_body]} {
+    check strip_without_body_noise_reads_low {expr {$without < 0.5 * $strip_density}} 1
+} else {
+    check strip_model_noise {agrees $without $strip_density 0.05} 1
+    check strip_no_correction {llength $body_lines} 0
+}
+
+# operating point at tt: gm7 by hand from its current and overdrive
+
+set tt [sizing::run $kit $schematic $sizes tt [file join $runs tt]]
+set vdd [dict get $elan::kit vdd]
+set overdrive [expr {$vdd - [dict get $tt v_out] - [dict get $tt vth_M7]}]
+set thermal [expr {$boltzmann * 300.15 / 1.602176634e-19}]
+set gm7_hand [expr {2 * [dict get $tt i_M7] / ($overdrive + 2 * 1.3 * $thermal)}]
+check gm7_hand {agrees [dict get $tt gm_M7] $gm7_hand 0.25} 1
+check gm7_hand_doubled_fails {agrees [dict get $tt gm_M7] [expr {2 * $gm7_hand}] 0.25} 0
+
+# closed-loop gain by hand from gm1, gm7, K and Rf at tt, against the ac figure of the same run
+set measured [sizing::ohm [dict get $tt zt_dbohm]]
+set rf [dict get $sizes feedback value]
+set gm1 [dict get $tt gm_M1]
+set gm7 [dict get $tt gm_M7]
+set product [expr {$K / $gm7}]
+set zt_hand [expr {$product * (1 - 1 / ($K * $gm1 * $rf)) / (1 + ($product + 1 / $gm7 + 1 / $gm1) / $rf)}]
+check zt_expression {agrees $measured $zt_hand 0.25} 1
+check zt_expression_doubled_fails {agrees $measured [expr {2 * $zt_hand}] 0.25} 0
+
+# the sizing check at tt, on the signoff ac bench
+set ac [ngspice::run $kit [file join $runs ac] [tia::ac_bench $kit $schematic] [list [file join $runs tt tia.spice]]]
+check sizing_check_tt {string is double [sizing::check [sizing::ohm [lindex [dict get $ac zt_dbohm] 0]] [dict get $tt product]]} 1
+
+# The solver reaches the same sizes from two starts. To keep the run short it
+# works at tt alone, towards the A_R and output level of the committed sizes there.
+dict set plan target gain [format %.1f [dict get $tt product]]
+dict set plan target vout [format %.3f [dict get $tt v_out]]
+set starts [list [dict get $plan start] [dict create load_w [expr {round([dict get $plan start load_w] * 140.0) / 200.0}] \
+    reference [expr {round([dict get $plan start reference] * 0.8)}]]]
+set reached {}
+foreach start $starts name {first second} {
+    if {[catch {sizing::solve $kit $plan $start [file join $runs solve_$name] tt tt} result]} {
+        harness::fail solver_$name $result
+    } else {
+        lappend reached [dict get $result solved]
+    }
+}
+if {[llength $reached] == 2} {
+    lassign $reached first second
+    check solver_same_width {expr {abs([dict get $first load_w] - [dict get $second load_w]) <= 0.0151}} 1
+    check solver_same_reference {agrees [dict get $first reference] [dict get $second reference] 0.01} 1
+    check solver_same_feedback {agrees [dict get $first feedback] [dict get $second feedback] 0.02} 1
+}
+
+refuses solver_step_limit {sizing::solve $kit $plan [dict get $plan start] [file join $runs solve_limit] tt tt 1} \
+    "sizing: no settled sizes after 1 steps"
+refuses solver_no_overdrive {sizing::solve $kit [changed $plan target vout [dict get $elan::kit vdd]] [dict get $plan start] \
+    [file join $runs solve_overdrive] tt tt} "sizing: M7 has no overdrive at tt*"
+
+set counts [harness::report "$kit amplifier:"]
+set channel [open $outfile w]
+puts $channel $counts
+close $channel
+quit -noprompt

@@ -2,7 +2,7 @@
 
 Elan-Mirror is a library of area-minimal analog layout primitives, drawn by Magic Tcl procedures, and the optical-receiver front end built from them: a three-mirror transimpedance amplifier with an active inductive load. Every cell is drawn for two kits, SKY130 at 1.8 V and IHP SG13G2 at 1.2 V, from one drawing code and a kit file for each.
 
-The library holds all six primitives: the ratioed current mirror, the diode-connected load, the poly resistor strip, the gate-resistor active inductor, the current-starved inverter and the substrate and well guard rings. The amplifier itself and the later blocks are open items in `signoff/pending`.
+The library holds all six primitives: the ratioed current mirror, the diode-connected load, the poly resistor strip, the gate-resistor active inductor, the current-starved inverter and the substrate and well guard rings. The amplifier exists as a sized schematic with its core benches on both kits, judged by sign-off on the schematic at seven corners and over 40 mismatch samples. Its layout, the remaining benches and views, and the later blocks are open items in `signoff/pending`.
 
 ## Commands
 
@@ -10,9 +10,11 @@ Both commands run on a fresh machine of the project's kind with nothing else set
 
 | Command | What it does |
 |---|---|
-| `make` | draws every test cell on both kits (GDS, LEF, schematic netlist, benches under `build/`), runs sign-off on both primitive configurations and writes `doc/datasheet.rst` from their figures |
-| `make test` | what CI runs: the same build, the own tests (`tests/run.sh`, closing with a line `N passed, N failed`), then sign-off of both configurations; fails when any of them fails |
-| `make KIT=sg13g2 primitives` | the build of one kit only |
+| `make` | draws every test cell on both kits (GDS, LEF, schematic netlist, benches under `build/`), writes the amplifier's schematic and benches from its committed sizes, runs sign-off on all four configurations and writes `doc/datasheet.rst` from the primitive runs |
+| `make test` | what CI runs: the same build, the own tests (`tests/run.sh`, closing with a line `N passed, N failed, N listed misses`), then sign-off of the four configurations, two at a time; fails when any of them fails |
+| `make KIT=sg13g2 primitives` | the primitive build of one kit only |
+| `make KIT=sg13g2 tia` | the amplifier's schematic and benches on one kit |
+| `make KIT=sg13g2 size` | solves the amplifier's sizes on one kit and rewrites `blocks/tia/sizes_KIT.tcl` and its sizing report `doc/sizing_KIT.rst` (a few minutes of ngspice runs, not part of the tests) |
 
 `.ci/run` installs the Debian packages the build uses, checks that the EDA tools and kits are present, calls `make test` and prints `signoff/pending`.
 
@@ -24,6 +26,8 @@ The project needs the command `signoff`, which judges DRC, LVS, extraction, LEF 
 |---|---|---|
 | `signoff/primitives_sky130.toml` | 34 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
 | `signoff/primitives_sg13g2.toml` | 34 test cells on SG13G2 | the same |
+| `signoff/tia_sky130.toml` | the amplifier `tia` on SKY130, schematic only (`layout = ""`) | the specification's rows at seven corners and over 40 mismatch samples, judged as ROW/schematic until the layout exists |
+| `signoff/tia_sg13g2.toml` | the amplifier on SG13G2 | the same |
 
 Each bench is written by `scripts/build.tcl` into `build/KIT/benches/` and prints one figure for each test cell it measures.
 
@@ -36,7 +40,7 @@ Each bench is written by `scripts/build.tcl` into `build/KIT/benches/` and print
 
 The three stretch rows gate nothing. Their figures at every corner, with the area of each test cell, are in `doc/datasheet.rst`.
 
-Each configuration also plants five faults, patches in `tests/faults/` that sign-off applies to a copy:
+Each primitive configuration also plants five faults, patches in `tests/faults/` that sign-off applies to a copy:
 
 | Fault | What it plants | Must fail |
 |---|---|---|
@@ -45,6 +49,30 @@ Each configuration also plants five faults, patches in `tests/faults/` that sign
 | `bench_ratio_low` | a bench that expects 5.5 % less output current, just past the upper limit | the mirror ratio row |
 | `bench_ratio_high` | a bench that expects 6 % more output current, just past the lower limit | the mirror ratio row |
 | `polyres_strip_long` | resistor strips drawn 0.1 um longer than the subcircuit states | the own tests (`tests/run.sh KIT`), whose `*_as_drawn` cases compare the resistors that Magic extracts with the subcircuit, because sign-off's LVS leaves resistor bodies out |
+
+## The amplifier
+
+The amplifier follows the three-mirror transimpedance amplifier of the architecture: M1 to M6 in three mirrors, the active inductor M7 with Rg at OUT, Rf from OUT back to IN, and the bias Mb mirrored from Mr and Rb. `blocks/tia/tia.tcl` turns the sizes of a kit into a placement list of primitives (input, middle and output mirrors, load, feedback, bias and reference, each repeated as often as its `copies` says) and writes the schematic netlist `tia` from the primitives' own subcircuits, so that the layout will be drawn from the same list.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | input | photodiode current, DC coupled |
+| OUT | output | single-ended voltage, inverting, for a load of up to 100 fF to VSS |
+| VDD | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
+| VSS | ground | also the substrate |
+
+`blocks/tia/size.tcl` sizes the block from its operating point. Each kit has a plan that fixes the mirror ratios, the lengths and the resistor widths, and the script solves the load's finger width for the output level at ss, -40 C (the headroom of M6) and Rb for the lowest A_R = K/gm7 over the seven corners, with Rf a fixed multiple of A_R and Rg a fixed multiple of 1/gm7 at tt. It writes `blocks/tia/sizes_KIT.tcl` and the report `doc/sizing_KIT.rst`, which prints at all seven corners the operating point, every term of the closed-loop gain expression, the design-target figures with 30 fF of wiring at IN and 10 fF on every other net, the gain and bandwidth with each planted fault, and each device's share of the noise at the noisiest corner. The SG13G2 attempts on bandwidth and noise are in `doc/design_study_sg13g2.rst`.
+
+| Bench | Figures | How it is measured |
+|---|---|---|
+| `ac` | `zt_dbohm`, `bw_ghz`, `peaking_db` | the photodiode as a current source pushing into IN with 200 fF to VSS, 100 fF on OUT; the gain at 10 MHz, the first fall 3 dB below it and the highest gain over it, with no input current and again with 100 uA |
+| `noise` | `in_avg_pa_rthz` | input-referred noise power-averaged from 1 MHz to the band edge (1.5 GHz or 5 GHz) over a linear sweep that ends on the band edge; on SKY130 the body noise of every resistor strip is added |
+| `supply` | `power_mw` | VDD times the supply current with 50 uA into IN |
+| `dc` | `vout_mv` | the output level with no input current, for the mismatch samples |
+
+The sizing check compares the ac gain at tt with the product K/gm7 of the operating point and fails beyond 20 %. It fails on both kits today (design review SZ-1) and stands in `signoff/pending` as a listed miss.
+
+The amplifier configurations also plant `w1_halved` (half the fingers of M1) and `w6_third` (a third of the fingers of M6), which patch the sizes file and must fail the bandwidth and transimpedance rows. Before the layout exists those rows fail without the faults, so both entries stand in `signoff/pending`.
 
 ## Layout
 
@@ -55,12 +83,13 @@ Each configuration also plants five faults, patches in `tests/faults/` that sign
 | `cells/primitives.tcl` | the test cells, at the ends and the middle of each parameter range |
 | `scripts/build.tcl` | draws the test cells of one kit and writes GDS, LEF, SPICE and the benches |
 | `scripts/extblock.py` | adds the EXTBlock layer over rppd strips to SG13G2 GDS, which Magic leaves out (KLayout Python, run with `$PYTHON_EXE`) |
-| `scripts/ngspice.tcl` | runs an ngspice deck on schematic netlists at tt and reads the figures it prints |
+| `blocks/tia/` | the amplifier: block script, benches, sizing script and the sizes of each kit |
+| `scripts/ngspice.tcl` | runs an ngspice deck on schematic netlists at a corner and reads the figures it prints |
 | `scripts/datasheet.tcl` | writes `doc/datasheet.rst` from the last sign-off runs |
-| `tests/` | own tests: `primitives.tcl` and one file for each newer primitive (plain Tcl run inside Magic), `hand.tcl` and `hand_*.tcl` (hand calculations under tclsh), planted faults in `faults/`, test inputs in `cases/` |
-| `doc/` | the design review table, the kit notes and the datasheet |
+| `tests/` | own tests: `primitives.tcl` and one file for each newer primitive, and `tia.tcl` for the amplifier (plain Tcl run inside Magic), `hand.tcl` and `hand_*.tcl` (hand calculations under tclsh), planted faults in `faults/`, test inputs in `cases/` |
+| `doc/` | the design review table, the kit notes, the datasheet, the sizing reports and the SG13G2 design study |
 
-The own tests are plain Tcl with a small harness (`tests/harness.tcl`) rather than tcltest, because most of them run inside Magic's interpreter. The hand calculations run each bench on the schematic netlists at tt and compare one test cell with a figure worked out from the kit's model files: the resistance from sheet resistance, squares and heads, the inductor's rise from gm, the gate capacitances and Rg at its operating point, and the inverter's delay from C V / I. Each comparison is tight enough that the same hand value doubled fails it.
+The own tests are plain Tcl with a small harness (`tests/harness.tcl`) rather than tcltest, because most of them run inside Magic's interpreter. A failing case that `signoff/pending` lists as `misses:tests:CASE` is printed as a miss and does not fail the run, while a listed case that passes does. The hand calculations run each bench on the schematic netlists at tt and compare one test cell with a figure worked out from the kit's model files: the resistance from sheet resistance, squares and heads, the inductor's rise from gm, the gate capacitances and Rg at its operating point, and the inverter's delay from C V / I. Each comparison is tight enough that the same hand value doubled fails it.
 
 ## Primitives
 
