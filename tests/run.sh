@@ -48,7 +48,9 @@ for kit in "$@"; do
     fi
 done
 # A failing case listed in signoff/pending as misses:tests:CASE is a known
-# miss and does not fail the run; a listed case that passes does.
+# miss and does not fail the run. A listed case that passes on every kit
+# fails the run, but only when every kit was run, because a miss may belong
+# to one kit alone.
 listed=$(grep -oE '^misses:tests:[A-Za-z0-9_]+' signoff/pending | sed 's/^misses:tests://' | sort -u)
 logs=()
 for kit in "$@"; do
@@ -60,9 +62,11 @@ for name in $listed; do
     if grep -qx "$name" <<< "$failing"; then
         echo "MISS $name (listed in signoff/pending)"
         misses=$((misses + 1))
-    else
+    elif [[ " $* " == *" sky130 "* && " $* " == *" sg13g2 "* ]]; then
         echo "LISTED MISS PASSES $name: drop its row from signoff/pending"
         failed=$((failed + 1))
+    else
+        echo "listed miss $name passes on $*"
     fi
 done
 failed=$((failed - misses))
