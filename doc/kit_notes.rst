@@ -15,6 +15,9 @@ Magic
   To make a strip longer, move the contact (on SKY130 the ``xpc`` head of a resistor) rather than painting the body over it.
 * A hierarchical extraction of a cell whose subcell holds a poly resistor names the resistor's bulk ``SUB``, even where the parent paints an n-well over it.
   The flattened extraction of the test cell (the one sign-off makes) gives the well's net.
+* A coordinate that lies exactly between two grid points (a gate of an odd number of 5 nm steps has its middle there) can round either way, because its floating-point value sits a hair to one side of the half step.
+  A gate contact centred on such a gate and its local-interconnect cover, each rounded on its own, ended 5 nm apart: li.5 flagged the enclosure of 0.075 um, and on a 7:1 mirror two poly contacts left a 5 nm sliver (licon.1 in Magic, npc.2 in the KLayout deck).
+  The row code now places each gate contact on the grid first and takes its enclosures from the placed contact.
 
 SKY130
 ------

@@ -38,6 +38,11 @@ proc elan::rule {name} {
     return [dict get $kit rules $name]
 }
 
+proc elan::has_rule {name} {
+    variable kit
+    return [dict exists $kit rules $name]
+}
+
 proc elan::layer {name} {
     variable kit
     return [dict get $kit layers $name]

@@ -134,15 +134,40 @@ proc elan::draw_row {type w l gates regions nets} {
     set m0_right {}
     set contacts {}
     foreach index [lsearch -all $gates $contacted] {
+        # A gate of an odd number of grid steps puts its middle between grid
+        # points, so the contact is placed on the grid first and every
+        # enclosure is taken from it.
         lassign [lindex $gate_x $index] x1 x2
-        set middle [expr {($x1 + $x2) / 2}]
-        set cx1 [expr {$middle - $c / 2}]
-        set cx2 [expr {$middle + $c / 2}]
+        set cx1 [snap_down [expr {($x1 + $x2 - $c) / 2}]]
+        set cx2 [expr {$cx1 + $c}]
         set bar_left [expr {min($bar_left, $cx1 - $pce)}]
         set bar_right [expr {max($bar_right, $cx2 + $pce)}]
         lappend m0_left [expr {$cx1 - $m0end}]
         lappend m0_right [expr {$cx2 + $m0end}]
         lappend contacts [list $cx1 $cx2]
+    }
+    # Where the kit grows a nitride cut around each poly contact, a pair of
+    # contacts whose cuts would sit between the merge distance and the
+    # spacing rule is pulled together by one grid step past the merge
+    # distance. A contact moves only inside its own gate.
+    if {[has_rule npc_space]} {
+        set grow [rule npc_grow]
+        foreach index [lrange [lsearch -all $gates $contacted] 1 end] number [lsearch -all [lrange $contacts 1 end] *] {
+            set previous [lindex $contacts $number]
+            lassign [lindex $contacts $number+1] cx1 cx2
+            set gap [expr {$cx1 - [lindex $previous 1] - 2 * $grow}]
+            if {$gap >= [rule npc_merge] - 1e-6 && $gap < [rule npc_space] - 1e-6} {
+                set shift [snap_up [expr {$gap - [rule npc_merge] + 0.005}]]
+                if {$cx1 - $shift < [lindex $gate_x $index 0] - 1e-6} {
+                    error "elan: no room to merge the nitride cuts of the gate contacts at x = [format %g $cx1]"
+                }
+                set cx1 [expr {$cx1 - $shift}]
+                set cx2 [expr {$cx2 - $shift}]
+                lset contacts $number+1 [list $cx1 $cx2]
+                lset m0_left $number+1 [expr {$cx1 - $m0end}]
+                lset m0_right $number+1 [expr {$cx2 + $m0end}]
+            }
+        }
     }
     set strip [expr {max($c, $v0 + 2 * [rule m0_via_side])}]
     foreach index [lsearch -all $regions DA] {

@@ -22,7 +22,9 @@ dict set elan::kit labels {m0 li m1 metal1}
 
 # Drawing rules in um. A narrow xhigh_po strip gets an implant 1.27 um wide,
 # so ring_space_r and res_space keep it 0.785 um from N+ diffusion (Magic's
-# rpm.3 + rpm.6 + nsd.5a), not the 0.525 um of a wide one.
+# rpm.3 + rpm.6 + nsd.5a), not the 0.525 um of a wide one. Magic grows the
+# nitride poly cut 0.10 um around each poly contact and merges two cuts less
+# than 0.26 um apart, while npc.2 wants 0.27 um between cuts it has not merged.
 dict set elan::kit rules {
     contact 0.17
     contact_space 0.17
@@ -60,6 +62,9 @@ dict set elan::kit rules {
     well_ring_space 0.13
     ring_space_r 0.785
     res_space 0.785
+    npc_grow 0.10
+    npc_merge 0.26
+    npc_space 0.27
 }
 
 # Devices and their legal drawn sizes in um
