@@ -47,8 +47,18 @@ proc primitive_cells {} {
         lappend cells \
             tc_ring_${kind}_min guard_ring [list kind $kind box {0 0 2.5 2.5}] \
             tc_ring_${kind}_mid guard_ring [list kind $kind box {0 0 14 8}] \
+            tc_ring_${kind}_tall guard_ring [list kind $kind box {0 0 8 14}] \
             tc_ring_${kind}_max guard_ring [list kind $kind box {0 0 25 25}]
     }
+
+    # calls that once failed DRC on SKY130, where the gate contact of a gate
+    # of an odd number of grid steps fell between grid points
+    lappend cells \
+        tc_diode_n_w1p18_l0p765 diode {type n w 1.18 l 0.765 fingers 1} \
+        tc_mirror_n_w1p405_l0p165 mirror {type n w 1.405 l 0.165 ratio 2:1 dummies 0} \
+        tc_mirror_n_w3p565_l0p355 mirror {type n w 3.565 l 0.355 ratio 7:1 dummies 1}
+
+    lappend cells {*}[sweep_cells]
     lassign [elan::size_range n w] wn_min wn_max
     lassign [elan::size_range p w] wp_min wp_max
     lassign [elan::size_range n l] ln_min ln_max
@@ -59,5 +69,34 @@ proc primitive_cells {} {
         tc_inverter_mid starved_inverter $mid \
         tc_inverter_max starved_inverter [list wn $wn_max wp $wp_max l [expr {min($ln_max, $lp_max)}]] \
         tc_inverter_pair inverter_row [list {*}$mid count 2]
+    return $cells
+}
+
+# A fixed sweep of mirror and diode over the size range of each type: every
+# pair of w and l from the minimum, one grid step above it, an odd value near
+# the middle and the maximum, with ratios, finger counts and dummies that
+# change from pair to pair
+proc sweep_cells {} {
+    set ratios {1:1 2:1 1:3 3:2 4:5 5:4 7:1 1:8 8:1 2:7 3:3 6:5 5:6 8:8 1:2 7:7}
+    set fingers {1 2 3 4 5 6 7 8 9 11 12 13 15 16 10 14}
+    set cells {}
+    foreach type {n p} {
+        set sizes {}
+        foreach key {w l} {
+            lassign [elan::size_range $type $key] low high
+            set middle [expr {(round(($low + $high) * 100.0) | 1) / 200.0}]
+            dict set sizes $key [list $low [expr {$low + 0.005}] $middle $high]
+        }
+        set index 0
+        foreach w [dict get $sizes w] {
+            foreach l [dict get $sizes l] {
+                set tag [string map {. p} "w[format %g $w]_l[format %g $l]"]
+                lappend cells \
+                    tc_sweep_mirror_${type}_$tag mirror [list type $type w $w l $l ratio [lindex $ratios $index] dummies [expr {$index % 3}]] \
+                    tc_sweep_diode_${type}_$tag diode [list type $type w $w l $l fingers [lindex $fingers $index]]
+                incr index
+            }
+        }
+    }
     return $cells
 }

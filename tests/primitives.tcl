@@ -247,6 +247,29 @@ proc extracted {cell} {
     return $text
 }
 
+# The configuration lists every test cell, in the order of the list
+source [file join $root cells primitives.tcl]
+set channel [open [file join $root signoff primitives_$kit.toml]]
+set config [read $channel]
+close $channel
+regexp {cells = \[([^]]*)\]} $config -> listed
+check config_lists_every_cell {lmap name [regexp -all -inline {"[^"]+"} $listed] {string trim $name \"}} \
+    [lmap {name primitive params} [primitive_cells] {set name}]
+set sweep [sweep_cells]
+check sweep_count {llength $sweep} [expr {3 * 2 * 2 * 16}]
+foreach type {n p} {
+    foreach key {w l} {
+        set values [lsort -real -unique [lmap {name primitive params} $sweep {
+            expr {[dict get $params type] eq $type ? [dict get $params $key] : [continue]}}]]
+        lassign [elan::size_range $type $key] low high
+        check sweep_${type}_${key}_values {list [llength $values] [format %g [lindex $values 0]] [format %g [lindex $values end]]} \
+            [list 4 [format %g $low] [format %g $high]]
+        check sweep_${type}_${key}_middle_odd {expr {round([lindex $values 2] * 200) % 2}} 1
+    }
+}
+check sweep_dummies {lsort -unique [lmap {name primitive params} $sweep {
+    expr {$primitive eq "mirror" ? [dict get $params dummies] : [continue]}}]} {0 1 2}
+
 source [file join $root tests polyres.tcl]
 source [file join $root tests active_inductor.tcl]
 source [file join $root tests starved_inverter.tcl]

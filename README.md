@@ -24,8 +24,8 @@ The project needs the command `signoff`, which judges DRC, LVS, extraction, LEF 
 
 | Configuration | Cells | Binding row |
 |---|---|---|
-| `signoff/primitives_sky130.toml` | 34 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
-| `signoff/primitives_sg13g2.toml` | 34 test cells on SG13G2 | the same |
+| `signoff/primitives_sky130.toml` | 103 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
+| `signoff/primitives_sg13g2.toml` | 103 test cells on SG13G2 | the same |
 | `signoff/tia_sky130.toml` | the amplifier `tia` on SKY130, schematic only (`layout = ""`) | the specification's rows at seven corners and over 40 mismatch samples, judged as ROW/schematic until the layout exists |
 | `signoff/tia_sg13g2.toml` | the amplifier on SG13G2 | the same |
 
@@ -80,7 +80,7 @@ The amplifier configurations also plant `w1_halved` (half the fingers of M1) and
 |---|---|
 | `lib/elan/` | the Magic Tcl package `elan`: one file for each primitive, `mos.tcl` for finger rows, `wrap.tcl` for test cells |
 | `lib/elan/kit/` | the kit files: Magic layer names, drawing rules, device and resistor models and size ranges |
-| `cells/primitives.tcl` | the test cells, at the ends and the middle of each parameter range |
+| `cells/primitives.tcl` | the test cells: the ends and the middle of each parameter range, calls that once failed, and a fixed sweep of mirror and diode sizes |
 | `scripts/build.tcl` | draws the test cells of one kit and writes GDS, LEF, SPICE and the benches |
 | `scripts/extblock.py` | adds the EXTBlock layer over rppd strips to SG13G2 GDS, which Magic leaves out (KLayout Python, run with `$PYTHON_EXE`) |
 | `blocks/tia/` | the amplifier: block script, benches, sizing script and the sizes of each kit |
@@ -114,5 +114,7 @@ A poly resistor is a row of vertical strips of the kit's high-resistance poly (r
 An active inductor is a finger row with no diode-connected device, whose gate bar runs out to the resistor Rg beside the row. Rg is drawn by `elan::polyres` as a subcell and joins the drain track at its far end. A PMOS inductor keeps Rg inside its own n-well, so the strip's bulk is VDD like the transistor's.
 
 A current-starved inverter stacks a limiter and a switch of each type on one diffusion each, with the gate contacts of VBN, IN and VBP one above the other between the NMOS and PMOS rows. The VDD rail sits on an n-tap strip in the n-well and the VSS rail on a p-tap strip, and both rails and the VBN and VBP tracks run the full cell width, so copies with the same parameters abut in a row (`elan::inverter_row`), as the five stages of the ring oscillator will.
+
+Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
 
 Test cells put a primitive in a substrate ring tied to VSS, and a PMOS primitive in a well ring tied to VDD inside that, with the rail track joined to the inner ring on both sides. The inverter ties its own well and gets the substrate ring alone.
