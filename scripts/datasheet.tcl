@@ -6,12 +6,12 @@ package require json
 set root [file dirname [file dirname [file normalize [info script]]]]
 set kits {sky130 SKY130 sg13g2 SG13G2}
 set corners {tt ss_cold ff_hot}
-# bench, figure row of the specification, heading, format
+# bench, figure that it prints, heading, format
 set figures {
-    mirror mirror_ratio "Mirror ratio error (%)" %.3g
-    polyres resistor_value "Resistance against the drawn value (%)" %.2f
-    active_inductor inductor_rise "Impedance rise at the band edge over 10 MHz (dB)" %.2f
-    starved_inverter inverter_delay "Delay at the nominal control current (ps)" %.1f
+    mirror ratio_error_pct "Mirror ratio error (%)" %.3g
+    polyres error_pct "Resistance against the drawn value (%)" %.2f
+    active_inductor rise_db "Impedance rise at the band edge over 10 MHz (dB)" %.2f
+    starved_inverter delay_ps "Delay at the nominal control current (ps)" %.1f
 }
 
 proc read_file {path} {
@@ -36,18 +36,21 @@ proc bench_cells {kit bench} {
     return $cells
 }
 
-# Values of a row at each corner, in the order printed
-proc row_values {kit row} {
-    global root
+# Values that a bench printed under one figure name at each corner, in the
+# order printed, from the run logs of the last sign-off. The value table of
+# sign-off holds each distinct value once, so it cannot be matched to cells.
+proc row_values {kit bench figure} {
+    global root corners
     set values {}
-    set lines [split [string trim [read_file [file join $root build signoff primitives_$kit spec values.csv]]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "datasheet: values.csv of $kit has the header '[lindex $lines 0]'"
-    }
-    foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] name corner value
-        if {$name eq $row} {
-            dict lappend values $corner $value
+    foreach corner $corners {
+        set text [read_file [file join $root build signoff primitives_$kit spec $bench $corner run.log]]
+        foreach line [split $text \n] {
+            if {[regexp "^$figure = (\\S+)\$" [string trim $line] -> value]} {
+                if {![string is double -strict $value]} {
+                    error "datasheet: $figure of $kit at $corner is not a number: '$line'"
+                }
+                dict lappend values $corner $value
+            }
         }
     }
     return $values
@@ -87,13 +90,13 @@ foreach {kit title} $kits {
     }
     set areas [dict get $report figures]
     lappend text "" $title [string repeat - [string length $title]] "" "Sign-off ended SIGNOFF [dict get $report verdict]."
-    foreach {bench row heading format} $figures {
+    foreach {bench figure heading format} $figures {
         set cells [bench_cells $kit $bench]
-        set values [row_values $kit $row]
+        set values [row_values $kit $bench $figure]
         set rows {}
         foreach corner $corners {
             if {![dict exists $values $corner] || [llength [dict get $values $corner]] != [llength $cells]} {
-                error "datasheet: $row of $kit at $corner does not hold one value for each of [llength $cells] cells"
+                error "datasheet: $figure of $kit at $corner does not hold one value for each of [llength $cells] cells"
             }
         }
         foreach cell $cells index [lsearch -all $cells *] {
