@@ -97,6 +97,6 @@ The sizing reports named below are the generated pages "Amplifier sizing on sky1
    * - SZ-1
      - Three simple mirrors hold the gain well under the product K/gm7
      - high
-     - The ac gain at tt is about 0.81 of A_R on SKY130 and 0.47 on SG13G2, against the 0.8 that the 20 % check allows. Each mirror passes less signal current than its drawn ratio, because the diode of each stage shares its node with the output conductance of the device that drives it, and the two sides of each mirror sit at different drain voltages. Rf loading comes on top (0.95 of A_R on SKY130 at Rf = 50 A_R, 0.80 on SG13G2). The SG13G2 low-voltage NMOS keeps a gm/gds under about 25 at every length up to 0.5 um, so there the nodes lose 8 to 22 % each and length cannot buy it back. On SKY130, longer and wider mirrors lifted the ratio from 0.51 to 0.81 (SKY130 design study), at the cost of bandwidth, which keeps 0.008 GHz of margin at its worst corner, and the ratio is still 0.78 at the cold corners.
+     - The ac gain at tt is about 0.81 of A_R on SKY130 and 0.47 on SG13G2, against the 0.8 that the 20 % check allows. Each mirror passes less signal current than its drawn ratio, because the diode of each stage shares its node with the output conductance of the device that drives it, and the two sides of each mirror sit at different drain voltages. At tt the mirror chain alone passes 0.84 (SKY130) and 0.57 (SG13G2) of A_R, and Rf loading comes on top (0.95 of A_R on SKY130 at Rf = 50 A_R, 0.80 on SG13G2). The SG13G2 low-voltage NMOS keeps a gm/gds under about 25 at every length up to 0.5 um, so there the nodes lose 8 to 22 % each and length cannot buy it back. On SKY130, longer and wider mirrors lifted the ratio from 0.51 to 0.81 (SKY130 design study), at the cost of bandwidth, which keeps 0.008 GHz of margin at its worst corner, and the ratio is still 0.78 at the cold corners.
      - None on SG13G2 yet. The check keeps its 20 % limit. Reading the product from the operating point's branch currents instead of the drawn ratios, or cascoding the mirrors, would change the architecture and needs a reviewer's reading first.
-     - Case sizing_check_tt (a listed miss, failing on SG13G2 only) and the closed-loop gain table of each sizing report.
+     - Case sizing_check_tt (a listed miss, failing on SG13G2 only) and the closed-loop gain table of each sizing report, whose last column gives the mirror chain's own gain from the operating point's gm and gds.

@@ -5,33 +5,27 @@ cd "$(dirname "$0")/.."
 mkdir -p build
 passed=0
 failed=0
-for kit in "$@"; do
+# One Magic test script on one kit: its log, its line of counts, and the
+# counts added to the totals
+magic_tests() {
+    local kit=$1 script=$2 log=$3 label=$4 result
     result=$(mktemp)
-    if ! KIT=$kit TEST_RESULT=$result magic -dnull -noconsole -norcfile tests/primitives.tcl > build/tests_$kit.txt 2>&1 || ! [ -s "$result" ]; then
-        echo "$kit: the test run stopped before its end"
-        tail -n 20 "build/tests_$kit.txt"
+    if ! KIT=$kit TEST_RESULT=$result magic -dnull -noconsole -norcfile "$script" > "$log" 2>&1 || ! [ -s "$result" ]; then
+        echo "$kit: the $label test run stopped before its end"
+        tail -n 20 "$log"
         failed=$((failed + 1))
     else
-        grep -E '^(FAIL|[a-z0-9]+: [0-9]+ cases)' "build/tests_$kit.txt"
+        grep -E '^(FAIL|[a-z0-9]+( amplifier)?: [0-9]+ cases)' "$log"
         read -r kit_passed kit_failed < "$result"
         passed=$((passed + kit_passed))
         failed=$((failed + kit_failed))
     fi
     rm -f "$result"
+}
 
-    # the amplifier's block script, benches and sizing
-    result=$(mktemp)
-    if ! KIT=$kit TEST_RESULT=$result magic -dnull -noconsole -norcfile tests/tia.tcl > build/tests_tia_$kit.txt 2>&1 || ! [ -s "$result" ]; then
-        echo "$kit: the amplifier test run stopped before its end"
-        tail -n 20 "build/tests_tia_$kit.txt"
-        failed=$((failed + 1))
-    else
-        grep -E '^(FAIL|[a-z0-9]+ amplifier: [0-9]+ cases)' "build/tests_tia_$kit.txt"
-        read -r kit_passed kit_failed < "$result"
-        passed=$((passed + kit_passed))
-        failed=$((failed + kit_failed))
-    fi
-    rm -f "$result"
+for kit in "$@"; do
+    magic_tests "$kit" tests/primitives.tcl "build/tests_$kit.txt" primitive
+    magic_tests "$kit" tests/tia.tcl "build/tests_tia_$kit.txt" amplifier
 
     # hand calculations need the kit's build
     tclsh tests/hand.tcl "$kit" > "build/hand_$kit.txt" 2>&1
@@ -56,12 +50,13 @@ logs=()
 for kit in "$@"; do
     logs+=("build/tests_$kit.txt" "build/tests_tia_$kit.txt" "build/hand_$kit.txt")
 done
-failing=$(cat "${logs[@]}" 2>/dev/null | grep -oE '^FAIL [A-Za-z0-9_]+' | sed 's/^FAIL //' | sort -u)
+failing=$(cat "${logs[@]}" 2>/dev/null | grep -oE '^FAIL [A-Za-z0-9_]+' | sed 's/^FAIL //')
 misses=0
 for name in $listed; do
-    if grep -qx "$name" <<< "$failing"; then
-        echo "MISS $name (listed in signoff/pending)"
-        misses=$((misses + 1))
+    count=$(grep -cx "$name" <<< "$failing")
+    if [ "$count" -gt 0 ]; then
+        echo "MISS $name (listed in signoff/pending), failing on $count of the kits run"
+        misses=$((misses + count))
     elif [[ " $* " == *" sky130 "* && " $* " == *" sg13g2 "* ]]; then
         echo "LISTED MISS PASSES $name: drop its row from signoff/pending"
         failed=$((failed + 1))

@@ -74,6 +74,7 @@ check sizing_check_inside_low {sizing::check 80.1 100} -0.1990
 check sizing_check_inside_high {sizing::check 119.9 100} 0.1990
 refuses sizing_check_past_low {sizing::check 79.9 100} "sizing check: the measured gain 79.9 Ohm is -20.1 % off*"
 refuses sizing_check_past_high {sizing::check 120.1 100} "sizing check: the measured gain 120.1 Ohm is +20.1 % off*"
+check sizing_check_whole_numbers {sizing::check 81 100} -0.1900
 refuses sizing_check_garbled {sizing::check 1.2.3 100} "sizing check: cannot compare*"
 refuses sizing_check_missing {sizing::check "" 100} "sizing check: cannot compare*"
 refuses sizing_check_zero_product {sizing::check 100 0} "sizing check: cannot compare*"
@@ -128,17 +129,21 @@ check noise_average_ends_on_band {string match "noise v(out) Iph lin * 1e6 [form
 set hot [dict get [ngspice::run $kit [file join $runs lone_hot] $deck {} 125] in_avg_pa_rthz]
 check noise_average_lone_resistor_hot {agrees $hot [expr {sqrt(4 * $boltzmann * 398.15 / $resistor) * 1e12}] 0.01} 1
 
-# A lone strip of w 0.35 and l 5 (or the kit's narrowest), with and without its body noise
+# A lone strip of w 0.35 and l 5 (or the kit's narrowest), with and without
+# its body noise, described by the same code as the amplifier's strips: it
+# stands as the feedback resistor from OUT to a grounded IN
 set strip_w [lindex [elan::resistor widths] 0]
 set strip [elan::polyres [list w $strip_w segments 1 value [expr {round([elan::strip_value $strip_w 5.0])}]]]
-set strip_l [expr [string map [list @body [dict get $strip params body]] [elan::resistor model_l]]]
-set strip_line [format [elan::resistor format] 1 in 0 0 [dict get [elan::resistor models] [expr {[dict exists [elan::resistor models] [format %g $strip_w]] ? [format %g $strip_w] : "*"}]] $strip_w [format %g $strip_l]]
 set value [dict get $strip params drawn]
-set fraction [expr {1 - [expr [string map [list @w $strip_w] [elan::resistor head]]] / $value}]
-lassign [tia::body_noise [list [list lone {in 0} [lindex $strip_line 4] $strip_w [format %g $strip_l] 1 $fraction]]] body_lines body_control
-set plain [tia::deck "* lone strip" [list "Iph 0 in dc 0 ac 1" $strip_line] [tia::noise_average Iph in]]
-set corrected [tia::deck "* lone strip with its body noise" [list "Iph 0 in dc 0 ac 1" $strip_line {*}$body_lines] \
-    [list op {*}$body_control {*}[tia::noise_average Iph in]]]
+set lone_strips [tia::strips [dict create cells [dict create feedback1 $strip]] xdut]
+lassign [lindex $lone_strips 0] - ends model width length
+check strip_described {list [llength $lone_strips] $ends $model} [list 1 {out in} [elan::strip_model $strip_w]]
+set strip_line [format [elan::resistor format] 1 out in 0 $model $width $length]
+lassign [tia::body_noise $lone_strips] body_lines body_control
+set source [list "Iph 0 out dc 0 ac 1" "Vground in 0 0" $strip_line]
+set plain [tia::deck "* lone strip" $source [tia::noise_average Iph]]
+set corrected [tia::deck "* lone strip with its body noise" [concat $source $body_lines] \
+    [list op {*}$body_control {*}[tia::noise_average Iph]]]
 set strip_density [expr {sqrt(4 * $boltzmann * 300.15 / $value) * 1e12}]
 set with_body [dict get [ngspice::run $kit [file join $runs strip] $corrected {}] in_avg_pa_rthz]
 set without [dict get [ngspice::run $kit [file join $runs strip_plain] $plain {}] in_avg_pa_rthz]

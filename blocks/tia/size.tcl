@@ -212,7 +212,7 @@ proc sizing::check {measured product {limit 0.20}} {
             error "sizing check: cannot compare '$measured' with '$product'"
         }
     }
-    set error [expr {$measured / $product - 1}]
+    set error [expr {double($measured) / $product - 1}]
     if {abs($error) > $limit} {
         error [format "sizing check: the measured gain %.4g Ohm is %+.1f %% off the product %.4g Ohm, beyond %g %%" \
             $measured [expr {100 * $error}] $product [expr {100 * $limit}]]
@@ -291,30 +291,21 @@ proc sizing::solve {kit plan start folder {gain_corners ""} {level_corner ss_col
 
 # faults and noise shares
 
-# The sizes with a planted fault: W1 halved or W6 cut to a third
+# The sizes with a planted fault: W1 halved (the input mirror's reference
+# fingers) or W6 cut to a third (the output mirror's output fingers)
 proc sizing::faulted {sizes fault} {
-    switch -- $fault {
-        w1_halved {
-            set part input
-            lassign [split [dict get $sizes input ratio] :] a b
-            if {$a % 2} {
-                error "sizing: W1 of $a fingers cannot be halved"
-            }
-            set a [expr {$a / 2}]
-        }
-        w6_third {
-            set part output
-            lassign [split [dict get $sizes output ratio] :] a b
-            if {$b % 3} {
-                error "sizing: W6 of $b fingers cannot be cut to a third"
-            }
-            set b [expr {$b / 3}]
-        }
-        default {
-            error "sizing: unknown fault '$fault'"
-        }
+    set plans {w1_halved {input 0 2 W1 halved} w6_third {output 1 3 W6 {cut to a third}}}
+    if {![dict exists $plans $fault]} {
+        error "sizing: unknown fault '$fault'"
     }
-    dict set sizes $part ratio $a:$b
+    lassign [dict get $plans $fault] part side divisor device words
+    set fingers [split [dict get $sizes $part ratio] :]
+    set count [lindex $fingers $side]
+    if {$count % $divisor} {
+        error "sizing: $device of $count fingers cannot be $words"
+    }
+    lset fingers $side [expr {$count / $divisor}]
+    dict set sizes $part ratio [join $fingers :]
     return $sizes
 }
 
@@ -509,9 +500,11 @@ proc sizing::write_report {kit sizes result figures faults noisiest shares limit
         set f [dict get $figures $corner]
         set measured [ohm [dict get $f zt_dbohm]]
         lappend rows [list $corner [format %.1f [dict get $f product]] [format %.4f [dict get $f loop]] [format %.4f [dict get $f loading]] \
-            [format %.1f [dict get $f expected]] [format %.1f $measured] [format %.3f [expr {$measured / [dict get $f product]}]]]
+            [format %.1f [dict get $f expected]] [format %.1f $measured] [format %.3f [expr {$measured / [dict get $f product]}]] \
+            [format %.3f [expr {[dict get $f small_signal] / [dict get $f product]}]]]
     }
-    lappend lines [table {corner "A_R Ohm" "1 - 1/(K gm1 Rf)" "1 + (A_R + 1/gm7 + 1/gm1)/Rf" "Zt expected" "Zt measured" "measured/A_R"} $rows] ""
+    lappend lines [table {corner "A_R Ohm" "1 - 1/(K gm1 Rf)" "1 + (A_R + 1/gm7 + 1/gm1)/Rf" "Zt expected" "Zt measured" "measured/A_R" "chain/A_R"} $rows] "" \
+        "The last column is the mirror chain's own gain over A_R, from gm2 gm4 gm6 / ((gm1 + gds1 + gdsb) (gm3 + gds3 + gds2) (gm5 + gds5 + gds4) (gm7 + gds6 + gds7)), with the Rf terms left out." ""
 
     lappend lines "Design targets" "--------------" ""
     set rows {}

@@ -99,27 +99,18 @@ proc tia::strips {schematic dut} {
             }
             inductor_* {
                 set ends [list $dut.x$instance.g out]
-                set params [resistor_params $cell]
+                set params [dict create w [dict get $params rg_w] body [dict get $params rg_body] \
+                    segments [dict get $params rg_segments]]
             }
             default {
                 continue
             }
         }
         dict with params {}
-        set l [expr [string map [list @body $body] [elan::resistor model_l]]]
-        set models [elan::resistor models]
-        set model [expr {[dict exists $models [format %g $w]] ? [dict get $models [format %g $w]] : [dict get $models *]}]
         set whole [elan::strip_value $w $body]
         set head [expr [string map [list @w $w] [elan::resistor head]]]
-        lappend strips [list $instance $ends $model $w [format %g $l] $segments [expr {1 - $head / $whole}]]
+        lappend strips [list $instance $ends [elan::strip_model $w] $w [format %g [elan::strip_length $body]] $segments \
+            [expr {1 - $head / $whole}]]
     }
     return $strips
-}
-
-# The drawn parameters of an active inductor's Rg, found again from its value
-proc tia::resistor_params {cell} {
-    set params [dict get $cell params]
-    set resistor [elan::polyres [list w [dict get $params rg_w] segments [dict get $params rg_segments] \
-        value [dict get $params rg] pin_layer m0]]
-    return [dict get $resistor params]
 }

@@ -20,6 +20,7 @@ proc elan::active_inductor {params} {
         error [string map {"elan polyres: parameter value" "elan active_inductor: parameter rg"} $resistor]
     }
     dict set p rg_drawn [dict get $resistor params drawn]
+    dict set p rg_body [dict get $resistor params body]
     if {$name eq "auto"} {
         set name [format "inductor_%s_w%s_l%s_f%d_rg%s" $type [tag $w] [tag $l] $fingers [tag [expr {round($rg)}]]]
     }

@@ -6,8 +6,18 @@ namespace eval elan {
 
 # Nominal resistance of one strip of drawn width w and body length body, in Ohm
 proc elan::strip_value {w body} {
-    set l [expr [string map [list @body $body] [resistor model_l]]]
-    return [expr [string map [list @w $w @l $l] [resistor value]]]
+    return [expr [string map [list @w $w @l [strip_length $body]] [resistor value]]]
+}
+
+# The model's length of a strip with the given body, as Magic extracts it
+proc elan::strip_length {body} {
+    return [expr [string map [list @body $body] [resistor model_l]]]
+}
+
+# The model of a strip of drawn width w
+proc elan::strip_model {w} {
+    set models [resistor models]
+    return [expr {[dict exists $models [format %g $w]] ? [dict get $models [format %g $w]] : [dict get $models *]}]
 }
 
 proc elan::resistor {key} {
@@ -69,9 +79,8 @@ proc elan::polyres {params} {
     set pins [draw_strips $w $body $segments $pin_layer]
     finish_cell $pins
     set lines {}
-    set l [format %g [expr [string map [list @body $body] [resistor model_l]]]]
-    set models [resistor models]
-    set model [expr {[dict exists $models [format %g $w]] ? [dict get $models [format %g $w]] : [dict get $models *]}]
+    set l [format %g [strip_length $body]]
+    set model [strip_model $w]
     for {set index 1} {$index <= $segments} {incr index} {
         set left [expr {$index == 1 ? "A" : "n[expr {$index - 1}]"}]
         set right [expr {$index == $segments ? "B" : "n$index"}]
