@@ -107,11 +107,16 @@ proc tia::noise_bench {kit schematic} {
     return [deck "* amplifier noise bench for $kit, written by blocks/tia/build.tcl" [concat [front $schematic] $lines] $control]
 }
 
+# Supply power in mW at the operating point just run
+proc tia::power_figure {} {
+    return [list "let power = -i(Vdd) * v(vdd) * 1000" "echo power_mw = \$&power"]
+}
+
 # supply: power with 50 uA into IN
 proc tia::supply_bench {kit schematic} {
     set lines [front $schematic]
     lset lines 1 "Iph 0 in dc 50e-6"
-    set control [list op "let power = -i(Vdd) * v(vdd) * 1000" "echo power_mw = \$&power"]
+    set control [list op {*}[power_figure]]
     return [deck "* amplifier supply bench for $kit, written by blocks/tia/build.tcl" $lines $control]
 }
 

@@ -149,8 +149,7 @@ proc sizing::run {kit schematic sizes corner folder {full 1}} {
         lassign [tia::body_noise [tia::strips $schematic xdut]] noise_lines noise_control
         lappend lines {*}$noise_lines
         lappend control {*}[tia::ac_figures ""] "setplot op1" {*}$noise_control {*}[tia::noise_average Iph] \
-            "setplot op1" "alter Iph dc = 50e-6" op \
-            "let power = -i(Vdd) * v(vdd) * 1000" "echo power_mw = \$&power"
+            "setplot op1" "alter Iph dc = 50e-6" op {*}[tia::power_figure]
     }
     set deck [tia::deck "* sizing run of the amplifier at $corner" $lines $control]
     set netlist [file join $folder tia.spice]
