@@ -68,7 +68,17 @@ proc primitive_cells {} {
         tc_inverter_min starved_inverter [list wn $wn_min wp $wp_min l [expr {max($ln_min, $lp_min)}]] \
         tc_inverter_mid starved_inverter $mid \
         tc_inverter_max starved_inverter [list wn $wn_max wp $wp_max l [expr {min($ln_max, $lp_max)}]] \
-        tc_inverter_pair inverter_row [list {*}$mid count 2]
+        tc_inverter_pair inverter_row [list {*}$mid count 2] \
+        tc_inverter_row8 inverter_row [list {*}$mid count 8]
+
+    # rows of three and five, whose bench deck once wired every row as a pair,
+    # at the calls where a random draw found it (the first two on SKY130, the
+    # others on SG13G2)
+    lappend cells \
+        tc_inverter_row3_wn3p47_wp0p585_l1p36 inverter_row {wn 3.47 wp 0.585 l 1.36 count 3} \
+        tc_inverter_row5_wn3p21_wp1p4_l0p82 inverter_row {wn 3.21 wp 1.4 l 0.82 count 5} \
+        tc_inverter_row3_wn3p455_wp0p47_l1p355 inverter_row {wn 3.455 wp 0.47 l 1.355 count 3} \
+        tc_inverter_row5_wn3p18_wp1p315_l0p805 inverter_row {wn 3.18 wp 1.315 l 0.805 count 5}
     return $cells
 }
 

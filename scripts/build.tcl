@@ -131,8 +131,9 @@ proc active_inductor_bench {kit inductors} {
 # One deck for all inverter test cells. Each cell's limiters mirror 4 uA per
 # square of the NMOS limiter from a diode of the limiter's size on each side,
 # and a chain of three copies puts the measured stage between a driver that
-# shapes the edge and a load. In a row the chain runs through the first
-# inverter of the second copy, loaded by its neighbour.
+# shapes the edge and a load. A row of any count is chained through all its
+# inverters, and two copies of it give the chain, so the measured stage is
+# the first inverter of the second copy, loaded by its neighbour.
 proc inverter_bench {kit inverters} {
     set format [dict get $elan::kit mos_format]
     set lines [list "* starved inverter delay bench for $kit, written by scripts/build.tcl" \
@@ -150,8 +151,8 @@ proc inverter_bench {kit inverters} {
             [format $format dp$index vbp$index vbp$index vdd vdd [elan::device p model] [format %g $wp] [format %g $l]]
         set bias "vbn$index vbp$index vdd 0 $cell"
         if {[dict exists $params count]} {
-            lappend lines "X${index}a in first$index first$index a$index $bias" \
-                "X${index}b a$index b$index b$index load$index $bias"
+            lappend lines "X${index}a [row_chain in a$index first$index $count] $bias" \
+                "X${index}b [row_chain a$index load$index b$index $count] $bias"
         } else {
             lappend lines "X${index}a in a$index $bias" \
                 "X${index}b a$index b$index $bias" \
@@ -165,6 +166,18 @@ proc inverter_bench {kit inverters} {
     }
     lappend lines ".control" "tran 20p 200n 0 20p" "let half = v(vdd)\[0\] / 2" {*}$control ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# The IN and OUT nodes of a row of count inverters chained from input to
+# output, in the row's port order IN1 OUT1 IN2 OUT2 ... The first stage
+# drives the node first, and the others inner nodes named after it.
+proc row_chain {input output first count} {
+    set nodes [list $input $first]
+    for {set stage 2} {$stage <= $count} {incr stage} {
+        set next [expr {$stage == $count ? $output : "${first}_$stage"}]
+        lappend nodes [lindex $nodes end] $next
+    }
+    return [join $nodes]
 }
 
 build $env(KIT)

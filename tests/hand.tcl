@@ -18,18 +18,35 @@ proc bench_deck {name} {
     return $text
 }
 
+# The test cells that a deck instantiates, in the order of their first
+# instances, which is the order of their figures
+proc deck_cells {deck} {
+    global build
+    set cells {}
+    foreach line [split $deck \n] {
+        set cell [lindex $line end]
+        if {[string match -nocase x* $line] && [file exists [file join $build spice $cell.spice]] && $cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
 # Run a built bench on the schematic netlists of the test cells it instantiates
 proc run_bench {name} {
     global build runs kit
     set deck [bench_deck $name]
-    set cells {}
-    foreach line [split $deck \n] {
-        set path [file join $build spice [lindex $line end].spice]
-        if {[string match -nocase x* $line] && [file exists $path] && $path ni $cells} {
-            lappend cells $path
-        }
+    set paths [lmap cell [deck_cells $deck] {file join $build spice $cell.spice}]
+    return [ngspice::run $kit [file join $runs $name] $deck $paths]
+}
+
+# Sign-off only notes a stretch row that prints no value, so each stretch
+# bench must print its figure once for each of its cells
+proc figure_count {figures figure} {
+    if {![dict exists $figures $figure]} {
+        error "the bench printed no $figure"
     }
-    return [ngspice::run $kit [file join $runs $name] $deck $cells]
+    return [llength [dict get $figures $figure]]
 }
 
 # True when measured lies within a fraction tolerance of expected

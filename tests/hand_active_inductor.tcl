@@ -57,6 +57,7 @@ proc hand_rise {point rg band} {
 
 set band [dict get {sky130 1.5e9 sg13g2 5e9} $kit]
 set figures [run_bench active_inductor]
+check inductor_bench_every_cell {figure_count $figures rise_db} [llength [deck_cells [bench_deck active_inductor]]]
 foreach cell {tc_inductor_n_mid tc_inductor_p_mid} {
     lassign [inductor_setup $cell] index
     set measured [expr {10 ** ([lindex [dict get $figures rise_db] [expr {$index - 1}]] / 20.0)}]

@@ -33,3 +33,6 @@ check agrees_whole_numbers {agrees 11522 11531 0.01} 1
 check agrees_whole_numbers_apart {agrees 101 100 0.005} 0
 refuses agrees_garbled {agrees 1.0x 1.0 0.25} "agrees: cannot compare*"
 refuses agrees_zero {agrees 1.0 0 0.25} "agrees: cannot compare*"
+
+check figure_count_three {figure_count {delay_ps {1 2 3} x 4} delay_ps} 3
+refuses figure_count_missing {figure_count {x {1 2}} delay_ps} "the bench printed no delay_ps"

@@ -58,6 +58,7 @@ proc bench_resistance {cell figures} {
 # the strips were drawn for, so that a wrong value expression in a kit file
 # fails too
 set figures [run_bench polyres]
+check polyres_bench_every_cell {figure_count $figures error_pct} [llength [deck_cells [bench_deck polyres]]]
 foreach cell {tc_polyres_mid tc_polyres_min} {
     lassign [bench_resistance $cell $figures] drawn measured
     set hand [hand_resistance [strips $cell]]

@@ -1,16 +1,17 @@
 # Delay of the mid inverter from C V / I against the delay bench
 # Sourced by tests/hand.tcl, which provides kit, build, runs, bench_deck, run_bench and agrees
 
-# The bench's delay of one cell: the deck measures its cells in the order of
-# their first instances
-proc inverter_delay {figures cell} {
-    set cells {}
-    foreach line [split [bench_deck starved_inverter] \n] {
-        set name [lindex $line end]
-        if {[string match -nocase x* $line] && [string match tc_inverter_* $name] && $name ni $cells} {
-            lappend cells $name
-        }
+# The test cells of the delay bench, in the order of their figures
+proc inverter_cells {{deck ""}} {
+    if {$deck eq ""} {
+        set deck [bench_deck starved_inverter]
     }
+    return [deck_cells $deck]
+}
+
+# The bench's delay of one cell
+proc inverter_delay {figures cell} {
+    set cells [inverter_cells]
     if {![dict exists $figures delay_ps]} {
         error "inverter_delay: the bench printed no delay_ps"
     }
@@ -83,7 +84,11 @@ proc hand_delay {cell} {
 }
 
 set inverter_cell tc_inverter_mid
-if {[catch {inverter_delay [run_bench starved_inverter] $inverter_cell} inverter_bench]} {
+if {[catch {run_bench starved_inverter} inverter_figures]} {
+    harness::fail hand_inverter_bench_run $inverter_figures
+    set inverter_figures {}
+}
+if {[catch {inverter_delay $inverter_figures $inverter_cell} inverter_bench]} {
     harness::fail hand_inverter_bench $inverter_bench
     set inverter_bench ""
 }
@@ -94,8 +99,46 @@ if {[catch {hand_delay $inverter_cell} inverter_hand]} {
 check hand_inverter_delay {agrees $inverter_bench $inverter_hand 0.35} 1
 check hand_inverter_delay_doubled {agrees $inverter_bench [expr {2 * $inverter_hand}] 0.35} 0
 
+# every row of the bench, of any count, gets a delay between its driver
+# and its load
+foreach cell [inverter_cells] {
+    if {![regexp {^X\d+a (.*) vbn\d+ vbp\d+ vdd 0 } [lsearch -inline -regexp [split [bench_deck starved_inverter] \n] "^X\\d+a .* $cell\$"] -> nodes]} {
+        harness::fail inverter_bench_${cell}_chain "no driving instance of $cell in the bench"
+        continue
+    }
+    check inverter_bench_${cell}_chain {list [lindex $nodes 0] [expr {[llength $nodes] % 2}]} {in 0}
+    check inverter_bench_${cell}_delay {
+        set delay [inverter_delay $inverter_figures $cell]
+        expr {$delay > 1 && $delay < 1e5}
+    } 1
+}
+check inverter_bench_every_cell {figure_count $inverter_figures delay_ps} [llength [inverter_cells]]
+check inverter_bench_rows {lsort -integer -unique [lmap cell [inverter_cells] {
+    expr {[regexp {^tc_inverter_row(\d)} $cell -> count] ? $count : [continue]}}]} {3 5 8}
+
+# A row deck wired as a pair, as the bench once wrote every row, is refused
+# by ngspice, and the run must fail rather than print fewer delays
+proc pair_wired {deck} {
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[regexp {^(X\d+[ab]) (\S+) .* (vbn\d+ vbp\d+ vdd 0 tc_inverter_row[35]\S*)$} $line -> instance input tail]} {
+            set line "$instance $input [string range $instance 0 end-1]_x [string range $instance 0 end-1]_x [string range $instance 0 end-1]_y $tail"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+set pair_deck [pair_wired [bench_deck starved_inverter]]
+check inverter_pair_wired_case_changed {expr {$pair_deck ne [bench_deck starved_inverter]}} 1
+refuses inverter_pair_wired_refused {
+    set cells [lmap cell [inverter_cells $pair_deck] {file join $build spice $cell.spice}]
+    ngspice::run $kit [file join $runs inverter_pair_wired] $pair_deck $cells
+} "ngspice: the run*"
+
 # a garbled or missing figure fails the comparison
-refuses hand_inverter_garbled {agrees [inverter_delay {delay_ps {1 x 3 4}} $inverter_cell] 1500 0.35} "agrees: cannot compare*"
+set garbled [lrepeat [llength [inverter_cells]] 1]
+lset garbled [lsearch -exact [inverter_cells] $inverter_cell] x
+refuses hand_inverter_garbled {agrees [inverter_delay [list delay_ps $garbled] $inverter_cell] 1500 0.35} "agrees: cannot compare*"
 refuses hand_inverter_missing {inverter_delay {ratio_error_pct {1 2}} $inverter_cell} "*printed no delay_ps"
 refuses hand_inverter_short {inverter_delay {delay_ps {1 2}} $inverter_cell} "*2 delays for the cells*"
 refuses hand_inverter_empty {agrees "" 1500 0.35} "agrees: cannot compare*"
