@@ -273,6 +273,7 @@ check sweep_dummies {lsort -unique [lmap {name primitive params} $sweep {
 source [file join $root tests polyres.tcl]
 source [file join $root tests active_inductor.tcl]
 source [file join $root tests starved_inverter.tcl]
+source [file join $root tests names.tcl]
 
 set counts [harness::report "$kit:"]
 set channel [open $outfile w]

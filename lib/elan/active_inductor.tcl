@@ -22,7 +22,7 @@ proc elan::active_inductor {params} {
     dict set p rg_drawn [dict get $resistor params drawn]
     dict set p rg_body [dict get $resistor params body]
     if {$name eq "auto"} {
-        set name [format "inductor_%s_w%s_l%s_f%d_rg%s" $type [tag $w] [tag $l] $fingers [tag [expr {round($rg)}]]]
+        set name [format "inductor_%s_w%s_l%s_f%d_rg%s_rw%s_rs%d" $type [tag $w] [tag $l] $fingers [tag $rg] [tag $rg_w] $rg_segments]
     }
 
     start_cell $name

@@ -168,9 +168,13 @@ proc elan::rail {type} {
     return [expr {$type eq "n" ? "VSS" : "VDD"}]
 }
 
-# A size as it goes into a cell name: 0.42 becomes 0p42
+# A number as it goes into a cell name: 0.42 becomes 0p42, -1.5 m1p5 and
+# 1.5e+20 1p5e20. Tcl writes a double in the fewest digits that read back
+# to the same double, so two values that differ anywhere get two names.
 proc elan::tag {value} {
-    return [string map {. p} [format %g $value]]
+    set text [expr {double($value)}]
+    regsub {^(-?[0-9]+)\.0$} $text {\1} text
+    return [string map {. p - m + {}} $text]
 }
 
 # The dict that every primitive returns. Ports with no pin of their own

@@ -16,7 +16,7 @@ proc elan::guard_ring {params} {
     dict with p {}
     lassign $box x1 y1 x2 y2
     if {$name eq "auto"} {
-        set name [format "ring_%s_%sx%s" $kind [tag [expr {$x2 - $x1}]] [tag [expr {$y2 - $y1}]]]
+        set name [format "ring_%s_%s_%s_%s_%s" $kind [tag $x1] [tag $y1] [tag $x2] [tag $y2]]
     }
     return [draw_ring $name $kind $box]
 }
