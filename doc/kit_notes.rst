@@ -78,6 +78,11 @@ ngspice and the models
   BSIM4 devices appear as ``onoise_total.m.PATH`` with generators after a dot (``.id``), SKY130 resistors as ``onoise_total_r.PATH`` with ``_thermal`` and ``_1overf`` after it, and the compiled PSP and r3_cmc devices of SG13G2 as ``onoise_total_n.PATH`` with generators after an underscore, some of them named with spaces.
 * The drain current and saturation voltage of an operating point are ``id`` and ``vdsat`` in BSIM4 (SKY130) but ``ids`` and ``vdss`` in PSP (SG13G2).
 * Magic's Tcl has no ``clock`` command.
+* An instance with fewer nodes than its subcircuit has ports makes ngspice refuse the whole deck (``Too few parameters for subcircuit type``), so no cell of that deck gets a figure.
+  Some runs then exit with an error code and others exit cleanly after ``Error: incomplete or empty netlist``, and the runner fails on both.
+  The delay bench once wired every inverter row as a pair in this way, and rows of three and five now keep test cells of their own.
+* ``format %g`` keeps six significant digits, so cell names built with it gave two inductors whose Rg differs in the seventh digit one name, and the second drawing replaced the first.
+  ``elan::tag`` writes a number as Tcl's shortest form that reads back to the same double.
 * SKY130 mirrors at L = 0.15 or 0.3 um lose 10 to 15 % of their current gain to drain-induced barrier lowering and output conductance, both in DC (drain voltages of the two sides differ) and in small signal (the output drain swings).
   Three such mirrors in a row put the amplifier's gain 30 to 50 % under the product K / gm7, which the 20 % sizing check does not allow.
 
@@ -87,3 +92,5 @@ Sign-off
 * ``signoff`` needs ``PYTHON_EXE`` for the KLayout DRC. Without it the run crashes, leaves ``drc.traceback``, and the next run refuses the folder as holding files it did not write.
 * Its LVS refuses a cell whose schematic holds no device, so a bare guard ring cannot be a test cell; each ring test cell holds the smallest diode of its kind.
 * Its LVS leaves resistor bodies out of the comparison, so our own tests compare the resistors that Magic extracts from each drawn polyres and active inductor with the subcircuit (``*_as_drawn`` cases), and the fault ``polyres_strip_long`` shows that they catch a strip drawn 0.1 um long.
+* A stretch row whose bench runs print no value at any corner is only a note (``stretch row inverter_delay, not measured: 3 of 3 runs gave no value``), and the spec group still passes.
+  A broken deck of a stretch bench is therefore caught by the hand calculations, which run each bench at tt and fail unless it prints a figure for each of its cells.

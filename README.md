@@ -24,8 +24,8 @@ The project needs the command `signoff`, which judges DRC, LVS, extraction, LEF 
 
 | Configuration | Cells | Binding row |
 |---|---|---|
-| `signoff/primitives_sky130.toml` | 103 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
-| `signoff/primitives_sg13g2.toml` | 103 test cells on SG13G2 | the same |
+| `signoff/primitives_sky130.toml` | 108 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
+| `signoff/primitives_sg13g2.toml` | 108 test cells on SG13G2 | the same |
 | `signoff/tia_sky130.toml` | the amplifier `tia` on SKY130, schematic only (`layout = ""`) | the specification's rows at seven corners and over 40 mismatch samples, judged as ROW/schematic until the layout exists |
 | `signoff/tia_sg13g2.toml` | the amplifier on SG13G2 | the same |
 
@@ -36,7 +36,7 @@ Each bench is written by `scripts/build.tcl` into `build/KIT/benches/` and print
 | `mirror` | `ratio_error_pct` (binding) | a reference current of 4 uA (NMOS) or 1.5 uA (PMOS) per square of reference finger, with the output drain held at the reference's own gate voltage; the output current against the drawn ratio times the input current |
 | `polyres` | `error_pct` | 0.1 V across the resistor; the resistance from its current against the value it was drawn for |
 | `active_inductor` | `rise_db` | a bias of 10 uA (NMOS) or 4 uA (PMOS) per square of the device and 1 A of AC into the drain; the impedance at the kit's amplifier band edge (1.5 GHz on SKY130, 5 GHz on SG13G2) over that at 10 MHz |
-| `starved_inverter` | `delay_ps` | 4 uA per square of the NMOS limiter through diodes of the limiters' sizes, which set VBN and VBP; a chain of three copies, and the mean of the middle stage's rising and falling delays at VDD/2 |
+| `starved_inverter` | `delay_ps` | 4 uA per square of the NMOS limiter through diodes of the limiters' sizes, which set VBN and VBP; a chain of three copies, and the mean of the middle stage's rising and falling delays at VDD/2; a row of any count is chained through all its inverters and two copies of it make the chain, so the measured stage is the first inverter of the second copy |
 
 The three stretch rows gate nothing. Their figures at every corner, with the area of each test cell, are in `doc/datasheet.rst`.
 
@@ -70,7 +70,9 @@ The amplifier follows the three-mirror transimpedance amplifier of the architect
 | `supply` | `power_mw` | VDD times the supply current with 50 uA into IN |
 | `dc` | `vout_mv` | the output level with no input current, for the mismatch samples |
 
-The sizing check compares the ac gain at tt with the product K/gm7 of the operating point and fails beyond 20 %. It fails on both kits today (design review SZ-1) and stands in `signoff/pending` as a listed miss.
+The specification also holds the binding rows `settling` and `settling_mismatch`: after a 10 uA step at IN, from 0 and from 100 uA, OUT must stay within 5 % of the step's size of its final value after 10 ns, at every corner and over the 40 samples (design review RV-3). Their step bench comes with the eye and supply rejection benches, and until then both rows stand in `signoff/pending`.
+
+The sizing check compares the ac gain at tt with the product K/gm7 of the operating point and fails beyond 20 %. In the own tests (`sizing_check_tt`) it passes on SKY130 at 0.813 of the product and fails on SG13G2 at 0.469, where it stands in `signoff/pending` as a listed miss (design review SZ-1).
 
 The amplifier configurations also plant `w1_halved` (half the fingers of M1) and `w6_third` (a third of the fingers of M6), which patch the sizes file and must fail the bandwidth and transimpedance rows. Before the layout exists those rows fail without the faults, so both entries stand in `signoff/pending`.
 
@@ -95,6 +97,8 @@ The own tests are plain Tcl with a small harness (`tests/harness.tcl`) rather th
 
 Each primitive is a procedure that takes a dict of parameters, draws one Magic cell and returns a dict with the cell name, its bounding box, its pins (name, direction, layer, rectangle) and its SPICE subcircuit, which is written from the same parameters and not extracted. A parameter out of range is refused with an error that names it and its range, and nothing is drawn.
 
+A cell is named after its primitive and every parameter that shapes it, each number written in full with `p` for the point, `m` for a minus sign and the exponent's plus sign left out (0.42 as `0p42`, -1.5 as `m1p5`, 1.5e+20 as `1p5e20`). For example, `elan::active_inductor {type p w 3.915 l 1.59 fingers 1 rg 1332871.25 rg_segments 16}` draws `inductor_p_w3p915_l1p59_f1_rg1332871p25_rw0p35_rs16` on SKY130, and a guard ring is named by the four corners of its box. Two calls therefore share a cell only when they ask for the same thing, and a block that holds both keeps both layouts and both subcircuits. A name given as `name` is the caller's to keep apart.
+
 | Primitive | Parameters | Ports |
 |---|---|---|
 | `elan::mirror` | `type` (n or p), `w` and `l` of a finger in um, `ratio` a:b in fingers (1 to 8 each), `dummies` at each end (0 to 2, default 1) | IN (diode side), OUT, VSS or VDD |
@@ -115,6 +119,6 @@ An active inductor is a finger row with no diode-connected device, whose gate ba
 
 A current-starved inverter stacks a limiter and a switch of each type on one diffusion each, with the gate contacts of VBN, IN and VBP one above the other between the NMOS and PMOS rows. The VDD rail sits on an n-tap strip in the n-well and the VSS rail on a p-tap strip, and both rails and the VBN and VBP tracks run the full cell width, so copies with the same parameters abut in a row (`elan::inverter_row`), as the five stages of the ring oscillator will.
 
-Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
+Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). Inverter rows are drawn as a pair, at the largest count of eight, and at the four calls of three and five inverters on which the delay bench once wired every row as a pair (`tc_inverter_row3_*` and `tc_inverter_row5_*`, two found on each kit and drawn on both). Sign-off only notes a stretch row that its runs could not measure, so the hand calculations run the delay bench at tt and fail unless it prints a delay for each of its cells. The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
 
 Test cells put a primitive in a substrate ring tied to VSS, and a PMOS primitive in a well ring tied to VDD inside that, with the rail track joined to the inner ring on both sides. The inverter ties its own well and gets the substrate ring alone.
