@@ -1,4 +1,4 @@
-# Delay of the mid inverter from C V / I against the delay bench
+# Delay of the mid inverter from C V / I against the delay bench, and the bench's rows
 # Sourced by tests/hand.tcl, which provides kit, build, runs, bench_deck, run_bench and agrees
 
 # The test cells of the delay bench, in the order of their figures
@@ -121,8 +121,8 @@ check inverter_bench_rows {lsort -integer -unique [lmap cell [inverter_cells] {
 proc pair_wired {deck} {
     set lines {}
     foreach line [split $deck \n] {
-        if {[regexp {^(X\d+[ab]) (\S+) .* (vbn\d+ vbp\d+ vdd 0 tc_inverter_row[35]\S*)$} $line -> instance input tail]} {
-            set line "$instance $input [string range $instance 0 end-1]_x [string range $instance 0 end-1]_x [string range $instance 0 end-1]_y $tail"
+        if {[regexp {^(X\d+)([ab]) (\S+) .* (vbn\d+ vbp\d+ vdd 0 tc_inverter_row[35]\S*)$} $line -> index copy input tail]} {
+            set line "$index$copy $input ${index}_x ${index}_x ${index}_y $tail"
         }
         lappend lines $line
     }
