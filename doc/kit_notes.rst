@@ -93,4 +93,4 @@ Sign-off
 * Its LVS refuses a cell whose schematic holds no device, so a bare guard ring cannot be a test cell; each ring test cell holds the smallest diode of its kind.
 * Its LVS leaves resistor bodies out of the comparison, so our own tests compare the resistors that Magic extracts from each drawn polyres and active inductor with the subcircuit (``*_as_drawn`` cases), and the fault ``polyres_strip_long`` shows that they catch a strip drawn 0.1 um long.
 * A stretch row whose bench runs print no value at any corner is only a note (``stretch row inverter_delay, not measured: 3 of 3 runs gave no value``), and the spec group still passes.
-  A broken deck of a stretch bench is therefore caught by the hand calculations, which run each bench at tt and fail unless it prints a figure for each of its cells.
+  A broken deck of a stretch bench is therefore caught by the hand calculations, which run the resistor, inductor and delay benches at tt and fail unless each prints a figure for every cell it holds.

@@ -2,11 +2,8 @@
 # Sourced by tests/hand.tcl, which provides kit, build, runs, bench_deck, run_bench and agrees
 
 # The test cells of the delay bench, in the order of their figures
-proc inverter_cells {{deck ""}} {
-    if {$deck eq ""} {
-        set deck [bench_deck starved_inverter]
-    }
-    return [deck_cells $deck]
+proc inverter_cells {} {
+    return [deck_cells [bench_deck starved_inverter]]
 }
 
 # The bench's delay of one cell
@@ -131,7 +128,7 @@ proc pair_wired {deck} {
 set pair_deck [pair_wired [bench_deck starved_inverter]]
 check inverter_pair_wired_case_changed {expr {$pair_deck ne [bench_deck starved_inverter]}} 1
 refuses inverter_pair_wired_refused {
-    set cells [lmap cell [inverter_cells $pair_deck] {file join $build spice $cell.spice}]
+    set cells [lmap cell [deck_cells $pair_deck] {file join $build spice $cell.spice}]
     ngspice::run $kit [file join $runs inverter_pair_wired] $pair_deck $cells
 } "ngspice: the run*"
 

@@ -1,5 +1,5 @@
 # Tests of cell names on the loaded kit: every accepted value gives its own name
-# Sourced by tests/primitives.tcl, which provides refuses_cleanly
+# Sourced by tests/primitives.tcl once a kit is loaded
 
 check tag_size {elan::tag 0.42} 0p42
 check tag_whole {list [elan::tag 2] [elan::tag 2.0] [elan::tag 25]} {2 2 25}
@@ -12,9 +12,13 @@ check tag_same_value {list [elan::tag 0.5] [elan::tag 5e-1] [elan::tag 0.50]} {0
 refuses tag_garbled {elan::tag 1.2.3} "*expected floating-point number*"
 refuses tag_missing {elan::tag ""} "*expected floating-point number*"
 
-# Names of the calls, one for each call, in the order given
+# The dicts that the calls return, in the order given
+proc call_results {calls} {
+    return [lmap {primitive params} $calls {elan::$primitive $params}]
+}
+
 proc call_names {calls} {
-    return [lmap {primitive params} $calls {dict get [elan::$primitive $params] name}]
+    return [lmap result [call_results $calls] {dict get $result name}]
 }
 
 proc all_different {names} {
@@ -29,11 +33,11 @@ set rg_top [expr {floor(0.9 * 16 * [elan::strip_value $rg_w_min $body_max]) + 0.
 set rg_next [expr {$rg_top + 0.125}]
 set inductor {type p w 3.915 l 1.59 fingers 1 rg_segments 16}
 check name_case_beyond_sixth_digit {expr {[format %g $rg_top] eq [format %g $rg_next]}} 1
-set names [call_names [list active_inductor [dict replace $inductor rg $rg_top] active_inductor [dict replace $inductor rg $rg_next]]]
+set results [call_results [list active_inductor [dict replace $inductor rg $rg_top] active_inductor [dict replace $inductor rg $rg_next]]]
+set names [lmap result $results {dict get $result name}]
 check name_inductor_rg_beyond_sixth_digit {all_different $names} 1
 check name_inductor_both_drawn {lmap name $names {cellname list exists $name}} $names
-set spice [dict get [elan::active_inductor [dict replace $inductor rg $rg_next]] spice]
-check name_inductor_subcircuit {regexp -all -line "^\\.subckt [lindex $names 1] " $spice} 1
+check name_inductor_subcircuit {regexp -all -line "^\\.subckt [lindex $names 1] " [dict get [lindex $results 1] spice]} 1
 check name_inductor_same_call {dict get [elan::active_inductor [dict replace $inductor rg $rg_top]] name} [lindex $names 0]
 
 # an inductor whose Rg is drawn as another strip gets another name

@@ -119,6 +119,6 @@ An active inductor is a finger row with no diode-connected device, whose gate ba
 
 A current-starved inverter stacks a limiter and a switch of each type on one diffusion each, with the gate contacts of VBN, IN and VBP one above the other between the NMOS and PMOS rows. The VDD rail sits on an n-tap strip in the n-well and the VSS rail on a p-tap strip, and both rails and the VBN and VBP tracks run the full cell width, so copies with the same parameters abut in a row (`elan::inverter_row`), as the five stages of the ring oscillator will.
 
-Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). Inverter rows are drawn as a pair, at the largest count of eight, and at the four calls of three and five inverters on which the delay bench once wired every row as a pair (`tc_inverter_row3_*` and `tc_inverter_row5_*`, two found on each kit and drawn on both). Sign-off only notes a stretch row that its runs could not measure, so the hand calculations run the delay bench at tt and fail unless it prints a delay for each of its cells. The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
+Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). Inverter rows are drawn as a pair, at the largest count of eight, and at the four calls of three and five inverters on which the delay bench once wired every row as a pair (`tc_inverter_row3_*` and `tc_inverter_row5_*`, two found on each kit and drawn on both). Sign-off only notes a stretch row that its runs could not measure, so the hand calculations run the resistor, inductor and delay benches at tt and fail unless each prints a figure for every cell it holds. The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
 
 Test cells put a primitive in a substrate ring tied to VSS, and a PMOS primitive in a well ring tied to VDD inside that, with the rail track joined to the inner ring on both sides. The inverter ties its own well and gets the substrate ring alone.
