@@ -79,6 +79,22 @@ proc primitive_cells {} {
         tc_inverter_row5_wn3p21_wp1p4_l0p82 inverter_row {wn 3.21 wp 1.4 l 0.82 count 5} \
         tc_inverter_row3_wn3p455_wp0p47_l1p355 inverter_row {wn 3.455 wp 0.47 l 1.355 count 3} \
         tc_inverter_row5_wn3p18_wp1p315_l0p805 inverter_row {wn 3.18 wp 1.315 l 0.805 count 5}
+
+    # strips of an odd number of grid steps, whose pads and drain vias once
+    # sat half a step off the grid, and the slow rows of eight that once
+    # answered after the end of the delay bench's transient
+    if {[elan::kit_name] eq "sg13g2"} {
+        lappend cells \
+            tc_polyres_w1p035_s13 polyres {w 1.035 segments 13 value 48938} \
+            tc_polyres_w0p815_s5 polyres {w 0.815 segments 5 value 12345} \
+            tc_polyres_w3p815_s7 polyres {w 3.815 segments 7 squares 21} \
+            tc_inductor_n_rw1p035 active_inductor {type n w 1.5 l 0.35 fingers 3 rg 5000 rg_w 1.035 rg_segments 3} \
+            tc_inductor_p_rw1p035 active_inductor {type p w 2.5 l 0.5 fingers 2 rg 9000 rg_w 1.035 rg_segments 5} \
+            tc_inverter_row8_wn0p335_wp1p73_l1p37 inverter_row {wn 0.335 wp 1.73 l 1.37 count 8}
+    } else {
+        lappend cells \
+            tc_inverter_row8_wn0p45_wp1p8_l1p375 inverter_row {wn 0.45 wp 1.8 l 1.375 count 8}
+    }
     return $cells
 }
 

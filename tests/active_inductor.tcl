@@ -96,3 +96,12 @@ foreach {label params} [list \
     check inductor_${label}_cell_exists {cellname list exists [dict get $result name]} [dict get $result name]
     check inductor_${label}_rg_as_drawn {resistor_sizes [extracted [dict get $result name]]} [resistor_sizes $spice]
 }
+
+# Drawn again under the same name with another Rg, the cell holds the new
+# strip alone
+set redraw [list type n w 1.0 l 0.5 fingers 1 rg [expr {3 * [elan::strip_value $rg_w_min 2.0]}] rg_segments 2 name tc_redraw]
+set first [elan::active_inductor $redraw]
+set second [elan::active_inductor [dict replace $redraw rg_segments 3]]
+set strips [lmap cell [list $first $second] {lindex [lsearch -inline [split [dict get $cell spice] \n] XRG*] end}]
+check inductor_redraw_strips_differ {string equal {*}$strips} 0
+check inductor_redraw_children {cellname list children tc_redraw} [lindex $strips 1]

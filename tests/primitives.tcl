@@ -274,6 +274,7 @@ source [file join $root tests polyres.tcl]
 source [file join $root tests active_inductor.tcl]
 source [file join $root tests starved_inverter.tcl]
 source [file join $root tests names.tcl]
+source [file join $root tests placement.tcl]
 
 set counts [harness::report "$kit:"]
 set channel [open $outfile w]

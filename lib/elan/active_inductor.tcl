@@ -57,8 +57,10 @@ proc elan::active_inductor {params} {
     # drain: the track runs on to a via over the B end
     set v0 [rule v0]
     set x_b [expr {([lindex $cover_b 0] + [lindex $cover_b 2]) / 2 + $x_rg}]
-    paint_box v0 [expr {$x_b - $v0 / 2}] [expr {$y_drain - $v0 / 2}] [expr {$x_b + $v0 / 2}] [expr {$y_drain + $v0 / 2}]
-    set reach [expr {$x_b + $v0 / 2 + [rule m1_via_end]}]
+    lassign [centred $x_b $v0] via_x1 via_x2
+    lassign [centred $y_drain $v0] via_y1 via_y2
+    paint_box v0 $via_x1 $via_y1 $via_x2 $via_y2
+    set reach [expr {$via_x2 + [rule m1_via_end]}]
     paint_box m1 [lindex $drain 0] [lindex $drain 1] $reach [lindex $drain 3]
 
     # a PMOS keeps Rg in its own well, so both bulks are VDD

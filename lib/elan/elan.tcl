@@ -206,13 +206,26 @@ proc elan::snap_down {value {step 0.005}} {
     return [expr {floor($value / $step + 1e-6) * $step}]
 }
 
+# Low and high edge of a shape of the given size centred on middle. A width
+# of an odd number of grid steps puts its middle between grid points, and the
+# two edges computed from it can round apart, so the low edge is snapped once
+# and the high edge is placed a whole size above it.
+proc elan::centred {middle size} {
+    set steps [expr {round($size * 200.0)}]
+    set low [expr {int(floor($middle * 200.0 - $steps / 2.0 + 1e-6))}]
+    return [list [expr {$low / 200.0}] [expr {($low + $steps) / 200.0}]]
+}
+
 proc elan::start_cell {name} {
     set fresh [expr {[cellname list exists $name] eq "0"}]
     load $name -silent
     if {!$fresh} {
-        select top cell
-        catch {delete}
-        erase *
+        # A cell drawn again under its old name loses its paint, labels and
+        # instances. Selecting the top cell would not reach the instances.
+        box values -100000000 -100000000 100000000 100000000
+        select area
+        delete
+        select clear
     }
     reset_extent
 }

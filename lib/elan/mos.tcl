@@ -173,8 +173,10 @@ proc elan::draw_row {type w l gates regions nets} {
     foreach index [lsearch -all $regions DA] {
         lassign [lindex $region_x $index] x1 x2
         set middle [expr {($x1 + $x2) / 2}]
-        lappend m0_left [expr {min($middle - $strip / 2, $middle - $v0 / 2 - [rule m0_via_end])}]
-        lappend m0_right [expr {max($middle + $strip / 2, $middle + $v0 / 2 + [rule m0_via_end])}]
+        lassign [centred $middle $strip] strip_x1 strip_x2
+        lassign [centred $middle $v0] via_x1 via_x2
+        lappend m0_left [expr {min($strip_x1, $via_x1 - [rule m0_via_end])}]
+        lappend m0_right [expr {max($strip_x2, $via_x2 + [rule m0_via_end])}]
     }
     paint_box poly $bar_left $poly_bottom $bar_right $poly_top
     foreach span $contacts {
@@ -199,15 +201,13 @@ proc elan::draw_row {type w l gates regions nets} {
     }
 
     # strips over the regions
-    set m0_length [expr {[rule m0_area] / $m0w}]
+    set m0_length [snap_up [expr {[rule m0_area] / $m0w}]]
     set rail_vias {}
     set out_vias {}
     set gate_vias {}
     foreach region $regions span $region_x index [lsearch -all $regions *] {
         lassign $span x1 x2
-        set middle [expr {($x1 + $x2) / 2}]
-        set x1 [expr {$middle - $strip / 2}]
-        set x2 [expr {$middle + $strip / 2}]
+        lassign [centred [expr {($x1 + $x2) / 2}] $strip] x1 x2
         set top [expr {$contact_top + $m0end}]
         set bottom $strip_bottom
         switch -- $region {
@@ -253,11 +253,13 @@ proc elan::draw_row {type w l gates regions nets} {
         }
         set left [expr {floor($left * 200.0) / 200.0}]
         set right [expr {ceil($right * 200.0) / 200.0}]
+        lassign [centred $y $v0] via_y1 via_y2
         foreach span $vias {
-            set middle [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
-            paint_box v0 [expr {$middle - $v0 / 2}] [expr {$y - $v0 / 2}] [expr {$middle + $v0 / 2}] [expr {$y + $v0 / 2}]
+            lassign [centred [expr {([lindex $span 0] + [lindex $span 1]) / 2}] $v0] via_x1 via_x2
+            paint_box v0 $via_x1 $via_y1 $via_x2 $via_y2
         }
-        set rect [list $left [expr {$y - $tw / 2}] $right [expr {$y + $tw / 2}]]
+        lassign [centred $y $tw] track_y1 track_y2
+        set rect [list $left $track_y1 $right $track_y2]
         paint_box m1 {*}$rect
         set key [expr {$net eq "G" ? "DA" : $net}]
         lappend pins [pin [dict get $nets $key] [expr {$net eq "S" ? "inout" : ($net eq "DB" ? "output" : "input")}] m1 $rect]

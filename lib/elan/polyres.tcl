@@ -143,10 +143,14 @@ proc elan::draw_strips {w body segments pin_layer} {
         }
         set middle [expr {$x1 + $w / 2}]
         set y [expr {([lindex $cover 0] + [lindex $cover 1]) / 2}]
-        paint_box v0 [expr {$middle - $v0 / 2}] [expr {$y - $v0 / 2}] [expr {$middle + $v0 / 2}] [expr {$y + $v0 / 2}]
+        lassign [centred $middle $v0] via_x1 via_x2
+        lassign [centred $y $v0] via_y1 via_y2
+        paint_box v0 $via_x1 $via_y1 $via_x2 $via_y2
         set length [expr {max($v0 + 2 * [rule m1_via_end], [rule m1_area] / $tw)}]
         set length [snap_up $length]
-        set rect [list [expr {$middle - $tw / 2}] [expr {$y - $length / 2}] [expr {$middle + $tw / 2}] [expr {$y + $length / 2}]]
+        lassign [centred $middle $tw] pad_x1 pad_x2
+        lassign [centred $y $length] pad_y1 pad_y2
+        set rect [list $pad_x1 $pad_y1 $pad_x2 $pad_y2]
         paint_box m1 {*}$rect
         lappend pins [pin $net inout m1 $rect]
     }

@@ -67,6 +67,10 @@ dict set elan::kit devices {
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%su l=%su ng=1}
 
+# Thinnest gate oxide of the two devices in m (toxo of sg13g2_lv_pmos in the
+# kit's sg13g2_moslv_parm.lib), which sets the delay bench's window
+dict set elan::kit gate_oxide 1.9704e-9
+
 # Magic writes no EXTBlock (111/0) over rppd, so the build adds it
 dict set elan::kit gds_post extblock
 

@@ -74,6 +74,10 @@ dict set elan::kit devices {
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%s l=%s}
 
+# Thinnest gate oxide of the two devices in m (toxe of the nfet_01v8 model
+# at tt), which sets the delay bench's window
+dict set elan::kit gate_oxide 4.148e-9
+
 # Poly resistor: the fixed-width xhigh_po models, by drawn width in um. The
 # value is the model file's head and body expression at its nominal corner
 # (@w drawn width, @l model length), and Magic extracts l as the drawn body
