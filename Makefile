@@ -3,7 +3,7 @@
 KITS := sky130 sg13g2
 KIT ?= sky130
 MAGIC := magic -dnull -noconsole -norcfile
-LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl scripts/build.tcl scripts/extblock.py
+LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl scripts/build.tcl scripts/delay_bench.tcl scripts/extblock.py
 AMPLIFIER := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) blocks/tia/tia.tcl blocks/tia/benches.tcl blocks/tia/build.tcl
 CONFIGS := $(KITS:%=signoff/primitives_%.toml) $(KITS:%=signoff/tia_%.toml)
 

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require elan
 source [file join $root cells primitives.tcl]
+source [file join $root scripts delay_bench.tcl]
 
 proc build {kit} {
     global root
@@ -126,58 +127,6 @@ proc active_inductor_bench {kit inductors} {
     }
     lappend lines ".control" "ac dec 100 1e6 1e11" {*}$control ".endc" ".end"
     return "[join $lines \n]\n"
-}
-
-# One deck for all inverter test cells. Each cell's limiters mirror 4 uA per
-# square of the NMOS limiter from a diode of the limiter's size on each side,
-# and a chain of three copies puts the measured stage between a driver that
-# shapes the edge and a load. A row of any count is chained through all its
-# inverters, and two copies of it give the chain, so the measured stage is
-# the first inverter of the second copy, loaded by its neighbour.
-proc inverter_bench {kit inverters} {
-    set format [dict get $elan::kit mos_format]
-    set lines [list "* starved inverter delay bench for $kit, written by scripts/build.tcl" \
-        "Vdd vdd 0 {vdd}" \
-        "Vin in 0 pulse(0 {vdd} 1n 100p 100p 100n 200n)"]
-    set control {}
-    set index 0
-    foreach {cell params} $inverters {
-        incr index
-        dict with params {}
-        set current [format %.4g [expr {4e-6 * $wn / $l}]]
-        lappend lines "Ibn$index vdd vbn$index $current" \
-            [format $format dn$index vbn$index vbn$index 0 0 [elan::device n model] [format %g $wn] [format %g $l]] \
-            "Ibp$index vbp$index 0 $current" \
-            [format $format dp$index vbp$index vbp$index vdd vdd [elan::device p model] [format %g $wp] [format %g $l]]
-        set bias "vbn$index vbp$index vdd 0 $cell"
-        if {[dict exists $params count]} {
-            lappend lines "X${index}a [row_chain in a$index first$index $count] $bias" \
-                "X${index}b [row_chain a$index load$index b$index $count] $bias"
-        } else {
-            lappend lines "X${index}a in a$index $bias" \
-                "X${index}b a$index b$index $bias" \
-                "X${index}c b$index load$index $bias"
-        }
-        lappend control \
-            "meas tran fall$index trig v(a$index) val=\$&half rise=1 targ v(b$index) val=\$&half fall=1" \
-            "meas tran rise$index trig v(a$index) val=\$&half fall=1 targ v(b$index) val=\$&half rise=1" \
-            "let delay$index = (fall$index + rise$index) / 2 * 1e12" \
-            "echo delay_ps = \$&delay$index"
-    }
-    lappend lines ".control" "tran 20p 200n 0 20p" "let half = v(vdd)\[0\] / 2" {*}$control ".endc" ".end"
-    return "[join $lines \n]\n"
-}
-
-# The IN and OUT nodes of a row of count inverters chained from input to
-# output, in the row's port order IN1 OUT1 IN2 OUT2 ... The first stage
-# drives the node first, and the others inner nodes named after it.
-proc row_chain {input output first count} {
-    set nodes [list $input $first]
-    for {set stage 2} {$stage <= $count} {incr stage} {
-        set next [expr {$stage == $count ? $output : "${first}_$stage"}]
-        lappend nodes [lindex $nodes end] $next
-    }
-    return [join $nodes]
 }
 
 build $env(KIT)

@@ -1,5 +1,6 @@
 # Delay of the mid inverter from C V / I against the delay bench, and the bench's rows
 # Sourced by tests/hand.tcl, which provides kit, build, runs, bench_deck, run_bench and agrees
+source [file join $root scripts delay_bench.tcl]
 
 # The test cells of the delay bench, in the order of their figures
 proc inverter_cells {} {
@@ -96,6 +97,16 @@ if {[catch {hand_delay $inverter_cell} inverter_hand]} {
 check hand_inverter_delay {agrees $inverter_bench $inverter_hand 0.35} 1
 check hand_inverter_delay_doubled {agrees $inverter_bench [expr {2 * $inverter_hand}] 0.35} 0
 
+# the half period of each input of the bench, in ns
+set windows {}
+foreach line [split [bench_deck starved_inverter] \n] {
+    if {[regexp {^V\S+ (in\S*) 0 pulse\(0 \{vdd\} 1n 100p 100p ([0-9]+)n ([0-9]+)n\)$} $line -> node window period]} {
+        dict set windows $node $window
+    }
+}
+check inverter_bench_windows_read {dict keys $windows} {in in_slow}
+check inverter_bench_fast_window {dict get $windows in} 100
+
 # every row of the bench, of any count, gets a delay between its driver
 # and its load
 foreach cell [inverter_cells] {
@@ -103,15 +114,41 @@ foreach cell [inverter_cells] {
         harness::fail inverter_bench_${cell}_chain "no driving instance of $cell in the bench"
         continue
     }
-    check inverter_bench_${cell}_chain {list [lindex $nodes 0] [expr {[llength $nodes] % 2}]} {in 0}
+    check inverter_bench_${cell}_chain {list [expr {[lindex $nodes 0] in [dict keys $windows]}] [expr {[llength $nodes] % 2}]} {1 0}
     check inverter_bench_${cell}_delay {
         set delay [inverter_delay $inverter_figures $cell]
         expr {$delay > 1 && $delay < 1e5}
+    } 1
+
+    # The input holds each level long enough for the cell: at tt the edge
+    # reaches the measured output within two thirds of its window
+    set stages [expr {[llength $nodes] / 2 + 1}]
+    check inverter_bench_${cell}_window {
+        expr {1.5 * $stages * [inverter_delay $inverter_figures $cell] <= 1000 * [dict get $windows [lindex $nodes 0]]}
     } 1
 }
 check inverter_bench_every_cell {figure_count $inverter_figures delay_ps} [llength [inverter_cells]]
 check inverter_bench_rows {lsort -integer -unique [lmap cell [inverter_cells] {
     expr {[regexp {^tc_inverter_row(\d)} $cell -> count] ? $count : [continue]}}]} {3 5 8}
+
+# The window by hand. With a capacitance of 1 F/m2, wn = wp = l = 1 um and
+# 4 uA, a lone inverter's stage takes 250 ns per volt of supply, so three
+# times its two stages pass the 100 ns floor above 1/15 V. The slow SKY130 row
+# of eight: Cox = 3.9 e0 / 4.148 nm = 8.325 mF/m2, a stage
+# 8.325e-3 * 2.25 * 1.375e-12 * 0.9 / 1.309 uA = 17.71 ns, and 3 * 9 stages
+# give 478.1 ns.
+set unit_oxide [expr {3.9 * 8.854e-12}]
+set lone {wn 1 wp 1 l 1}
+check delay_window_floor {delay_window [list a $lone] 0.0666 $unit_oxide} 100
+check delay_window_past_floor {delay_window [list a $lone] 0.0667 $unit_oxide} 101
+set slow {wn 0.45 wp 1.8 l 1.375 count 8}
+check delay_window_slow_row {delay_window [list a $slow] 1.8 4.148e-9} 479
+check delay_window_slow_first {delay_window [list a $slow b $lone] 1.8 4.148e-9} 479
+check delay_window_slow_last {delay_window [list b $lone a $slow] 1.8 4.148e-9} 479
+refuses delay_window_missing_size {delay_window {a {wn 1 l 1}} 1.8 4.148e-9} "delay_window: cell a has no size wp*"
+refuses delay_window_garbled_size {delay_window {a {wn x wp 1 l 1}} 1.8 4.148e-9} "delay_window: cell a has no size wn*"
+refuses delay_window_no_oxide {delay_window [list a $lone] 1.8 ""} "delay_window: supply*must be positive numbers"
+refuses delay_window_zero_supply {delay_window [list a $lone] 0 4.148e-9} "delay_window: supply*must be positive numbers"
 
 # A row deck wired as a pair, as the bench once wrote every row, is refused
 # by ngspice, and the run must fail rather than print fewer delays
@@ -131,6 +168,25 @@ refuses inverter_pair_wired_refused {
     set cells [lmap cell [deck_cells $pair_deck] {file join $build spice $cell.spice}]
     ngspice::run $kit [file join $runs inverter_pair_wired] $pair_deck $cells
 } "ngspice: the run*"
+
+# The slow rows with the 100 ns window that every cell once had answer after
+# the end of the transient, and the run must fail rather than print fewer
+# delays
+proc short_window {deck} {
+    set lines {}
+    foreach line [split $deck \n] {
+        regsub {^(Vslow in_slow 0 pulse\(0 \{vdd\} 1n 100p 100p) [0-9]+n [0-9]+n\)$} $line {\1 100n 200n)} line
+        regsub {^tran 20p [0-9]+n 0 [0-9.]+p$} $line {tran 20p 200n 0 20p} line
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+set short_deck [short_window [bench_deck starved_inverter]]
+check inverter_short_window_case_changed {regexp -all -line {^tran 20p 200n 0 20p$} $short_deck} 2
+refuses inverter_short_window_refused {
+    set cells [lmap cell [deck_cells $short_deck] {file join $build spice $cell.spice}]
+    ngspice::run $kit [file join $runs inverter_short_window] $short_deck $cells
+} "ngspice: the run*out of interval*"
 
 # a garbled or missing figure fails the comparison
 set garbled [lrepeat [llength [inverter_cells]] 1]
