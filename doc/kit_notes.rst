@@ -18,6 +18,11 @@ Magic
 * A coordinate that lies exactly between two grid points (a gate of an odd number of 5 nm steps has its middle there) can round either way, because its floating-point value sits a hair to one side of the half step.
   A gate contact centred on such a gate and its local-interconnect cover, each rounded on its own, ended 5 nm apart: li.5 flagged the enclosure of 0.075 um, and on a 7:1 mirror two poly contacts left a 5 nm sliver (licon.1 in Magic, npc.2 in the KLayout deck).
   The row code now places each gate contact on the grid first and takes its enclosures from the placed contact.
+* The same happened to the pad and via over a strip head on SG13G2. A strip of 1.035 um is 207 grid steps, so the two edges of its 0.20 um pad (0.4175 and 0.6175 um, held as 83.5 and 123.49999999999999 steps) rounded apart, the pad came out 0.195 um wide and Magic drew no Via1 under it.
+  Every shape centred on a width is now placed by ``elan::centred``, which snaps the low edge once and puts the high edge a whole size above it.
+* ``select top cell`` followed by ``delete`` does not remove the instances of the loaded cell, because the top cell is not a child of the edit cell.
+  A cell drawn again under its old name kept the subcell of its first drawing beside the new one, and a test that drew some 700 cells this way ended Magic 8.3.629 with a segmentation fault on SG13G2.
+  ``elan::start_cell`` selects everything in a large box and deletes that instead.
 
 SKY130
 ------
@@ -60,6 +65,11 @@ ngspice and the models
 * A ``meas`` TARG counts its crossings from time zero, not from the trigger, so the polarity of an inverter chain decides whether the target is ``rise=1`` or ``fall=1``.
 * A ``.control`` block cannot read ``.param vdd``. The inverter bench takes its threshold from ``v(vdd)[0] / 2``.
 * PSP on SG13G2 with a 10 ps maximum step over 400 ns took about a minute for each inverter run. A 20 ps step over 200 ns moves the smallest inverter's delay by under 0.1 ps and takes a few seconds.
+* The slow rows of eight need windows of 479 ns (SKY130) and 822 ns (SG13G2), and one transient over two such windows with a 20 ps step made the whole delay deck several times slower, minutes on SG13G2.
+  A coarser step moved the smallest inverter's delay by several percent and left the slow rows' delays nearly unchanged.
+  The deck therefore measures the fast cells in a 200 ns transient at 20 ps and the slow cells in a second transient of 10000 steps.
+* Vectors made by ``let`` belong to the plot of the analysis that was current, so after a second ``tran`` the first run's delays are out of reach.
+  The delay deck copies each delay into a variable (``set delay3 = "$&delay3"``) and prints all of them, in the order of the cells, after the last run.
 * A current-starved load shows about twice its mid-swing gate capacitance at a rail operating point, because mid-swing its channels sit on nodes that only the limiters feed and that follow the gate.
   C V / I with the capacitance averaged over the two rails reads 16 % (SG13G2) to 26 % (SKY130) above the simulated delay of the middle inverter.
 * Tcl's ``auto_execok`` keeps its answer, so a test that hides ngspice from PATH must clear ``auto_execs`` first.

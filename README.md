@@ -24,8 +24,8 @@ The project needs the command `signoff`, which judges DRC, LVS, extraction, LEF 
 
 | Configuration | Cells | Binding row |
 |---|---|---|
-| `signoff/primitives_sky130.toml` | 108 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
-| `signoff/primitives_sg13g2.toml` | 108 test cells on SG13G2 | the same |
+| `signoff/primitives_sky130.toml` | 109 test cells on SKY130 | mirror ratio within 5 % at tt, ss cold and ff hot |
+| `signoff/primitives_sg13g2.toml` | 114 test cells on SG13G2 | the same |
 | `signoff/tia_sky130.toml` | the amplifier `tia` on SKY130, schematic only (`layout = ""`) | the specification's rows at seven corners and over 40 mismatch samples, judged as ROW/schematic until the layout exists |
 | `signoff/tia_sg13g2.toml` | the amplifier on SG13G2 | the same |
 
@@ -36,7 +36,7 @@ Each bench is written by `scripts/build.tcl` into `build/KIT/benches/` and print
 | `mirror` | `ratio_error_pct` (binding) | a reference current of 4 uA (NMOS) or 1.5 uA (PMOS) per square of reference finger, with the output drain held at the reference's own gate voltage; the output current against the drawn ratio times the input current |
 | `polyres` | `error_pct` | 0.1 V across the resistor; the resistance from its current against the value it was drawn for |
 | `active_inductor` | `rise_db` | a bias of 10 uA (NMOS) or 4 uA (PMOS) per square of the device and 1 A of AC into the drain; the impedance at the kit's amplifier band edge (1.5 GHz on SKY130, 5 GHz on SG13G2) over that at 10 MHz |
-| `starved_inverter` | `delay_ps` | 4 uA per square of the NMOS limiter through diodes of the limiters' sizes, which set VBN and VBP; a chain of three copies, and the mean of the middle stage's rising and falling delays at VDD/2; a row of any count is chained through all its inverters and two copies of it make the chain, so the measured stage is the first inverter of the second copy |
+| `starved_inverter` | `delay_ps` | 4 uA per square of the NMOS limiter through diodes of the limiters' sizes, which set VBN and VBP; a chain of three copies, and the mean of the middle stage's rising and falling delays at VDD/2; a row of any count is chained through all its inverters and two copies of it make the chain, so the measured stage is the first inverter of the second copy; the input holds each level for 100 ns, and cells that need longer (three times Cox (wn + wp) l VDD / 2 / (4 uA wn / l) per stage over their count + 1 stages) take a second input whose window holds the slowest of them, in a second transient of 10000 steps |
 
 The three stretch rows gate nothing. Their figures at every corner, with the area of each test cell, are in `doc/datasheet.rst`.
 
@@ -119,6 +119,6 @@ An active inductor is a finger row with no diode-connected device, whose gate ba
 
 A current-starved inverter stacks a limiter and a switch of each type on one diffusion each, with the gate contacts of VBN, IN and VBP one above the other between the NMOS and PMOS rows. The VDD rail sits on an n-tap strip in the n-well and the VSS rail on a p-tap strip, and both rails and the VBN and VBP tracks run the full cell width, so copies with the same parameters abut in a row (`elan::inverter_row`), as the five stages of the ring oscillator will.
 
-Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). Inverter rows are drawn as a pair, at the largest count of eight, and at the four calls of three and five inverters on which the delay bench once wired every row as a pair (`tc_inverter_row3_*` and `tc_inverter_row5_*`, two found on each kit and drawn on both). Sign-off only notes a stretch row that its runs could not measure, so the hand calculations run the resistor, inductor and delay benches at tt and fail unless each prints a figure for every cell it holds. The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
+Besides the ends and the middle of each range, the test cells hold a fixed sweep of mirror and diode on each type: every pair of finger width and length from the minimum, one grid step above it, an odd number of grid steps near the middle and the maximum, with ratios, finger counts and dummies that change from pair to pair. Rings are drawn at the smallest box, at 14 by 8 um in both orientations and at the largest. Three calls that once failed DRC on SKY130 keep cells of their own (`tc_diode_n_w1p18_l0p765`, `tc_mirror_n_w1p405_l0p165`, `tc_mirror_n_w3p565_l0p355`). Inverter rows are drawn as a pair, at the largest count of eight, and at the four calls of three and five inverters on which the delay bench once wired every row as a pair (`tc_inverter_row3_*` and `tc_inverter_row5_*`, two found on each kit and drawn on both). A slow row of eight on each kit (`tc_inverter_row8_wn0p45_wp1p8_l1p375` on SKY130, `tc_inverter_row8_wn0p335_wp1p73_l1p37` on SG13G2) once answered after the end of the bench's transient. On SG13G2, strips of an odd number of grid steps keep cells of their own (`tc_polyres_w1p035_s13`, `tc_polyres_w0p815_s5`, `tc_polyres_w3p815_s7`, and the inductors `tc_inductor_n_rw1p035` and `tc_inductor_p_rw1p035`), because their pads and drain vias once sat half a grid step off. A test of the placement arithmetic draws the strips of every width of the kit, an inductor on each, and a mirror at every gate length, and fails on any edge off the 5 nm grid or any via or pad narrower than drawn. Sign-off only notes a stretch row that its runs could not measure, so the hand calculations run the resistor, inductor and delay benches at tt and fail unless each prints a figure for every cell it holds. The configurations list every cell, and a test holds that list to `cells/primitives.tcl`.
 
 Test cells put a primitive in a substrate ring tied to VSS, and a PMOS primitive in a well ring tied to VDD inside that, with the rail track joined to the inner ring on both sides. The inverter ties its own well and gets the substrate ring alone.
