@@ -138,8 +138,7 @@ proc elan::draw_row {type w l gates regions nets} {
         # points, so the contact is placed on the grid first and every
         # enclosure is taken from it.
         lassign [lindex $gate_x $index] x1 x2
-        set cx1 [snap_down [expr {($x1 + $x2 - $c) / 2}]]
-        set cx2 [expr {$cx1 + $c}]
+        lassign [centred [expr {($x1 + $x2) / 2}] $c] cx1 cx2
         set bar_left [expr {min($bar_left, $cx1 - $pce)}]
         set bar_right [expr {max($bar_right, $cx2 + $pce)}]
         lappend m0_left [expr {$cx1 - $m0end}]
