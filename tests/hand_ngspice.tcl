@@ -8,6 +8,11 @@ refuses figures_empty_value {ngspice::figures "x = "} "ngspice: figure x is not 
 refuses figures_error_line {ngspice::figures "x = 1\nError: no such vector y"} "ngspice: the run failed: Error: no such vector y"
 refuses figures_model_missing {ngspice::figures "could not find a valid modelname\nx = 1"} "ngspice: the run failed*"
 refuses figures_none {ngspice::figures "Circuit: test\nNote: done"} "ngspice: the run printed no figure"
+refuses figures_gmin_failed {ngspice::figures "Warning: Dynamic gmin stepping failed\nx = 1"} "ngspice: the run failed: Warning: Dynamic gmin stepping failed"
+refuses figures_source_failed_at_end {ngspice::figures "x = 1\nWarning: source stepping failed"} "ngspice: the run failed: Warning: source stepping failed"
+check figures_gmin_recovered {ngspice::figures "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nx = 1"} {x 1.0}
+refuses figures_gmin_recovered_then_failed {ngspice::figures "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nx = 1\nWarning: Dynamic gmin stepping failed\ny = 2"} \
+    "ngspice: the run failed: Warning: Dynamic gmin stepping failed"
 check figures_error_named_figure {ngspice::figures "error_pct = 0.5"} {error_pct 0.5}
 
 refuses run_nokit {ngspice::run nokit [file join $runs nokit] "* t\n.end" {}} "ngspice: unknown kit 'nokit'*"
