@@ -7,7 +7,7 @@ LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl sc
 AMPLIFIER := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) blocks/tia/tia.tcl blocks/tia/benches.tcl blocks/tia/build.tcl
 CONFIGS := $(KITS:%=signoff/primitives_%.toml) $(KITS:%=signoff/tia_%.toml)
 
-.PHONY: all test primitives tia size build-all tests signoff datasheet clean
+.PHONY: all test primitives tia size reference crossings build-all tests signoff datasheet clean
 
 all: signoff datasheet
 
@@ -34,6 +34,22 @@ build/%/tia/built: $(AMPLIFIER) blocks/tia/sizes_%.tcl
 size:
 	@mkdir -p build/$(KIT)/sizing
 	KIT=$(KIT) $(MAGIC) blocks/tia/size.tcl > build/$(KIT)/sizing/size.log 2>&1 || { tail -n 20 build/$(KIT)/sizing/size.log; exit 1; }
+
+# The input bias references worked on the amplifier at the corners and
+# crossings, and the crossing screen of the committed sizes: the ac, noise,
+# supply, step and power-up benches at the 39 crossings in four wiring cases,
+# JOBS workers side by side, one ngspice thread each (not part of the test)
+CROSSINGS := blocks/tia/crossings.tcl blocks/tia/size.tcl $(AMPLIFIER)
+JOBS ?= $(shell nproc)
+
+reference:
+	@mkdir -p build/$(KIT)/reference
+	KIT=$(KIT) STEP=reference $(MAGIC) blocks/tia/crossings.tcl > build/$(KIT)/reference/reference.log 2>&1 || { tail -n 20 build/$(KIT)/reference/reference.log; exit 1; }
+
+crossings:
+	@rm -rf build/$(KIT)/crossings && mkdir -p build/$(KIT)/crossings
+	seq 1 $(JOBS) | xargs -P $(JOBS) -I{} sh -c 'KIT=$(KIT) STEP=run SHARD={}/$(JOBS) $(MAGIC) blocks/tia/crossings.tcl > build/$(KIT)/crossings/shard_{}.log 2>&1 || { tail -n 20 build/$(KIT)/crossings/shard_{}.log; exit 1; }'
+	KIT=$(KIT) STEP=report $(MAGIC) blocks/tia/crossings.tcl > build/$(KIT)/crossings/report.log 2>&1 || { tail -n 20 build/$(KIT)/crossings/report.log; exit 1; }
 
 build-all: $(KITS:%=build/%/built) $(KITS:%=build/%/tia/built)
 

@@ -15,7 +15,7 @@ magic_tests() {
         tail -n 20 "$log"
         failed=$((failed + 1))
     else
-        grep -E '^(FAIL|[a-z0-9]+( amplifier)?: [0-9]+ cases)' "$log"
+        grep -E '^(FAIL|[a-z0-9]+( amplifier| bias)?: [0-9]+ cases)' "$log"
         read -r kit_passed kit_failed < "$result"
         passed=$((passed + kit_passed))
         failed=$((failed + kit_failed))
@@ -26,6 +26,7 @@ magic_tests() {
 for kit in "$@"; do
     magic_tests "$kit" tests/primitives.tcl "build/tests_$kit.txt" primitive
     magic_tests "$kit" tests/tia.tcl "build/tests_tia_$kit.txt" amplifier
+    magic_tests "$kit" tests/bias.tcl "build/tests_bias_$kit.txt" bias
 
     # hand calculations need the kit's build
     tclsh tests/hand.tcl "$kit" > "build/hand_$kit.txt" 2>&1
@@ -48,7 +49,7 @@ done
 listed=$(grep -oE '^misses:tests:[A-Za-z0-9_]+' signoff/pending | sed 's/^misses:tests://' | sort -u)
 logs=()
 for kit in "$@"; do
-    logs+=("build/tests_$kit.txt" "build/tests_tia_$kit.txt" "build/hand_$kit.txt")
+    logs+=("build/tests_$kit.txt" "build/tests_tia_$kit.txt" "build/tests_bias_$kit.txt" "build/hand_$kit.txt")
 done
 failing=$(cat "${logs[@]}" 2>/dev/null | grep -oE '^FAIL [A-Za-z0-9_]+' | sed 's/^FAIL //')
 misses=0

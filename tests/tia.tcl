@@ -135,7 +135,8 @@ check noise_average_lone_resistor_hot {agrees $hot [expr {sqrt(4 * $boltzmann * 
 set strip_w [lindex [elan::resistor widths] 0]
 set strip [elan::polyres [list w $strip_w segments 1 value [expr {round([elan::strip_value $strip_w 5.0])}]]]
 set value [dict get $strip params drawn]
-set lone_strips [tia::strips [dict create cells [dict create feedback1 $strip]] xdut]
+set lone_strips [tia::strips [dict create cells [dict create feedback1 $strip] \
+    placement [list [list feedback1 polyres {} {A OUT B IN VSS VSS}]]] xdut]
 lassign [lindex $lone_strips 0] - ends model width length
 check strip_described {list [llength $lone_strips] $ends $model} [list 1 {out in} [elan::strip_model $strip_w]]
 set strip_line [format [elan::resistor format] 1 out in 0 $model $width $length]
@@ -198,6 +199,19 @@ if {[llength $reached] == 2} {
     check solver_same_width {expr {abs([dict get $first load_w] - [dict get $second load_w]) <= 0.0151}} 1
     check solver_same_reference {agrees [dict get $first reference] [dict get $second reference] 0.01} 1
     check solver_same_feedback {agrees [dict get $first feedback] [dict get $second feedback] 0.02} 1
+}
+
+# With a target current in place of a target gain, the reference's strip is
+# solved for M1's current at tt, and the committed sizes' own current there
+# gives back their strip
+set by_current $plan
+dict unset by_current target gain
+dict set by_current target i1 [dict get $tt i_M1]
+if {[catch {sizing::solve $kit $by_current [dict create load_w [dict get $sizes load w] reference [expr {round([dict get $sizes reference value] * 1.1)}]] \
+        [file join $runs solve_current] tt tt} result]} {
+    harness::fail solver_current $result
+} else {
+    check solver_current_reference {agrees [dict get $result solved reference] [dict get $sizes reference value] 0.01} 1
 }
 
 refuses solver_step_limit {sizing::solve $kit $plan [dict get $plan start] [file join $runs solve_limit] tt tt 1} \

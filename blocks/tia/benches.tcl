@@ -3,11 +3,50 @@
 namespace eval tia {
     # wiring allowance of the schematic design targets, in F
     variable allowance {in 30e-15 other 10e-15}
+
+    # operating-point names of one finger: the device path and its current and saturation voltage
+    variable probes {
+        sky130 {device @m.%s.msky130_fd_pr__%sfet_01v8 id id vdsat vdsat}
+        sg13g2 {device @n.%s.nsg13_lv_%smos id ids vdsat vdss}
+    }
+
+    # power-up bench: the two supply ramps and how long each run goes on after its ramp, in s
+    variable ramps {fast {10e-9 1e-6} slow {10e-6 1e-6}}
 }
 
-# Supply, photodiode and load around the block. With allowance set, the
-# design targets' wiring capacitance is added at IN, OUT and every inner
-# net, which the bench reaches through the block's net names.
+# The first finger of a device in the schematic, as its ngspice path
+proc tia::finger {schematic part role} {
+    set cell [dict get $schematic cells ${part}1]
+    if {![regexp -line "^(X$role\\d+) " [dict get $cell spice] -> name]} {
+        error "tia: $part has no finger X$role"
+    }
+    return "xdut.x${part}1.[string tolower $name]"
+}
+
+# The four wiring cases of the design targets: the routed nets (IN, OUT and
+# every inner net) at their allowance or bare, and the gates of M7 at their
+# allowance or at alone, the capacitance that extraction gives the gate of
+# the load cell drawn by itself
+proc tia::wiring_case {name {alone ""}} {
+    variable allowance
+    set other [dict get $allowance other]
+    switch -- $name {
+        full    {return [dict create routed 1 gate $other]}
+        bare    {return [dict create routed 0 gate 0]}
+        routed  {set routed 1}
+        gates   {return [dict create routed 0 gate $other]}
+        default {error "tia: unknown wiring case '$name', the cases are full, bare, routed and gates"}
+    }
+    if {![string is double -strict $alone] || $alone < 0 || $alone > $other} {
+        error "tia: the wiring case routed needs the gate's extracted capacitance in F from 0 to $other, got '$alone'"
+    }
+    return [dict create routed $routed gate $alone]
+}
+
+# Supply, photodiode and load around the block. Wiring is 0 (none), 1 (the
+# design targets' allowance at IN, OUT, every inner net and the gates of M7)
+# or a wiring case of tia::wiring_case; the bench reaches the inner nets
+# through the block's net names.
 proc tia::front {schematic {wiring 0} {dut dut}} {
     variable allowance
     set lines [list "Vdd vdd 0 {vdd}" \
@@ -15,15 +54,27 @@ proc tia::front {schematic {wiring 0} {dut dut}} {
         "Cpd in 0 200f" \
         "Cload out 0 100f" \
         "X$dut in out vdd 0 tia"]
-    if {$wiring} {
-        set other [dict get $allowance other]
+    if {$wiring eq "0"} {
+        return $lines
+    }
+    if {$wiring eq "1"} {
+        set wiring [wiring_case full]
+    }
+    if {[catch {dict get $wiring routed} routed] || [catch {dict get $wiring gate} gate]} {
+        error "tia: wiring must be 0, 1 or a wiring case, got '$wiring'"
+    }
+    set other [dict get $allowance other]
+    if {$routed} {
         lappend lines "Cwire_in in 0 [dict get $allowance in]" "Cwire_out out 0 $other"
-        foreach net {n2 n4 nb} {
-            lappend lines "Cwire_$net x$dut.$net 0 $other"
+        foreach net [inner_nets $schematic] {
+            set name [string tolower $net]
+            lappend lines "Cwire_$name x$dut.$name 0 $other"
         }
+    }
+    if {$gate > 0} {
         dict for {instance cell} [dict get $schematic cells] {
             if {[string match inductor_* [dict get $cell name]]} {
-                lappend lines "Cwire_$instance x$dut.x$instance.g 0 $other"
+                lappend lines "Cwire_$instance x$dut.x$instance.g 0 [format %g $gate]"
             }
         }
     }
@@ -53,14 +104,15 @@ proc tia::ac_figures {suffix} {
 # integrates the input-referred density over the sweep into inoise_total,
 # but only up to the last point of the sweep. A logarithmic sweep stops short
 # of a band edge that is not on its grid, so the sweep is linear, about
-# 2.5 MHz a step, and ends on the band edge.
+# 2.5 MHz a step, and ends on the band edge. After the noise analysis the
+# current plot is the one that holds the integrated noise, whatever number
+# ngspice gave it.
 proc tia::noise_average {source {output out} {summary ""}} {
     set band [dict get $elan::kit band]
     set points [expr {round(($band - 1e6) / 2.5e6) + 1}]
     set band [format %g $band]
     return [list \
         [string trimright "noise v($output) $source lin $points 1e6 $band $summary"] \
-        "setplot noise2" \
         "let in_avg = inoise_total / sqrt($band - 1e6) * 1e12" \
         "echo in_avg_pa_rthz = \$&in_avg"]
 }
@@ -124,4 +176,111 @@ proc tia::supply_bench {kit schematic} {
 proc tia::dc_bench {kit schematic} {
     set control [list op "let level = v(out) * 1000" "echo vout_mv = \$&level"]
     return [deck "* amplifier dc bench for $kit, written by blocks/tia/build.tcl" [front $schematic] $control]
+}
+
+# step: a 10 uA step into IN from a DC level, and settle_ns, the time after
+# the step until OUT stays within 5 % of the step's size of its final value,
+# which an operating point at the stepped level gives. An output still
+# outside the band at the end of the run prints unsettled = 1 in its place.
+proc tia::step_bench {kit schematic {level 0} {wiring 0}} {
+    set lines [front $schematic $wiring]
+    lappend lines [step_source]
+    return [deck "* amplifier step bench for $kit, [format %g [expr {$level * 1e6}]] uA, written by blocks/tia/benches.tcl" \
+        $lines [step_control $level]]
+}
+
+# The step's source into IN: 10 uA at 1 ns, zero at the operating point
+proc tia::step_source {} {
+    return "Istep 0 in dc 0 pulse(0 10u 1n 10p 10p 1 2)"
+}
+
+# The step's control lines, for a bench whose DC source into IN is Iph
+proc tia::step_control {level} {
+    set stepped [format %g [expr {$level + 10e-6}]]
+    return [list \
+        "alter Iph dc = [format %g $level]" op "let level_before = v(out)" "set before = \"\$&level_before\"" \
+        "alter Iph dc = $stepped" op "let level_after = v(out)" "set after = \"\$&level_after\"" \
+        "alter Iph dc = [format %g $level]" \
+        "tran 10p 20n" \
+        "let v_before = \$before" "let v_after = \$after" \
+        "let step_mv = 1000 * abs(v_after - v_before)" "echo step_mv = \$&step_mv" \
+        "let outside = abs(v(out) - v_after) / abs(v_after - v_before) - 0.05" \
+        "meas tran outside_end find outside at=20n" \
+        "if outside_end > 0" \
+        "echo unsettled = 1" \
+        "else" \
+        "meas tran entered when outside=0 cross=last" \
+        "let settle = (entered - 1e-9) * 1e9" \
+        "echo settle_ns = \$&settle" \
+        "end"]
+}
+
+# power-up: every node at zero (uic), VDD ramped from zero in ramp, and M1's
+# current at the end of the run against its operating-point value
+proc tia::powerup_bench {kit schematic ramp} {
+    variable probes
+    variable ramps
+    if {![dict exists $ramps $ramp]} {
+        error "tia: unknown supply ramp '$ramp', the ramps are [join [dict keys $ramps] {, }]"
+    }
+    lassign [dict get $ramps $ramp] rise after
+    set stop [expr {$rise + $after}]
+    set probe [dict get $probes $kit]
+    set path [format [dict get $probe device] [finger $schematic input a] n]
+    set current "$path\[[dict get $probe id]\]"
+    set count [dict get [fingers $schematic] M1]
+    set lines [list "Vdd vdd 0 dc {vdd} pwl(0 0 [format %g $rise] {vdd})" "Iph 0 in dc 0" "Cpd in 0 200f" \
+        "Cload out 0 100f" "Xdut in out vdd 0 tia"]
+    set control [list "save $current" op "let i_op = abs($current) * $count" "echo i_op = \$&i_op" \
+        "tran [format %g [expr {$stop / 2000}]] [format %g $stop] uic" \
+        "let last = length(time) - 1" "let i_end = abs($current\[last\]) * $count" "echo i_end = \$&i_end" \
+        "let t_end = time\[last\]" "echo t_end = \$&t_end" "echo t_stop = [format %g $stop]"]
+    return [deck "* amplifier power-up bench for $kit, VDD ramped in [format %g $rise] s, written by blocks/tia/benches.tcl" $lines $control]
+}
+
+# The verdict of a power-up run: M1 conducts at its operating point, the run
+# reached its end, and M1's current there lies within 5 % of the operating
+# point. Returns the deviation as a fraction; anything else is an error.
+proc tia::powerup_verdict {figures} {
+    foreach name {i_op i_end t_end t_stop} {
+        if {![dict exists $figures $name]} {
+            error "power-up: the run printed no $name"
+        }
+        set value [lindex [dict get $figures $name] end]
+        if {![string is double -strict $value]} {
+            error "power-up: $name is not a number: '$value'"
+        }
+        set $name $value
+    }
+    if {$i_op < 1e-6} {
+        error [format "power-up: M1 carries %.3g A at the operating point, the block is not biased" $i_op]
+    }
+    if {$t_end < $t_stop * (1 - 1e-6)} {
+        error [format "power-up: the run stopped at %.4g s of %.4g s" $t_end $t_stop]
+    }
+    set deviation [expr {$i_end / $i_op - 1}]
+    if {abs($deviation) > 0.05} {
+        error [format "power-up: M1 carries %.4g A at the end against %.4g A at the operating point (%+.1f %%)" \
+            $i_end $i_op [expr {100 * $deviation}]]
+    }
+    return $deviation
+}
+
+# Finger counts of each device of the block, copies included
+proc tia::fingers {schematic} {
+    set counts {}
+    foreach {part reference output} {input M1 M2 middle M3 M4 output M5 M6 bias Mr Mb} {
+        set count {0 0}
+        foreach entry [dict get $schematic placement] {
+            lassign $entry instance primitive params
+            if {[string trimright $instance 0123456789] eq $part} {
+                lassign [split [dict get $params ratio] :] a b
+                lset count 0 [expr {[lindex $count 0] + $a}]
+                lset count 1 [expr {[lindex $count 1] + $b}]
+            }
+        }
+        dict set counts $reference [lindex $count 0]
+        dict set counts $output [lindex $count 1]
+    }
+    return $counts
 }

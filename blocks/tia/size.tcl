@@ -14,16 +14,14 @@ namespace eval sizing {
         ss_cold {ss -40} ss_hot {ss 125} ff_cold {ff -40} ff_hot {ff 125}
     }
 
-    # operating-point names of one finger: the device path and its current and saturation voltage
-    variable probes {
-        sky130 {device @m.%s.msky130_fd_pr__%sfet_01v8 id id vdsat vdsat}
-        sg13g2 {device @n.%s.nsg13_lv_%smos id ids vdsat vdss}
-    }
-
-    # Each plan fixes the mirrors, the lengths and the resistor widths. The
-    # script solves the load's finger width for the output level at ss,
-    # -40 C (the headroom of M6) and Rb for the lowest A_R over the corners,
-    # and sets Rf and Rg from A_R and gm7 at tt.
+    # Each plan fixes the mirrors, the lengths, the resistor widths and the
+    # parts of each reference that was worked for the kit (the study of
+    # doc/bias_reference.rst runs them all); kept names the one the
+    # amplifier carries. The script solves the load's finger width for
+    # the output level at ss, -40 C (the headroom of M6) and the reference's
+    # strip, with the kept reference, either for the lowest A_R over the
+    # corners (target gain) or for M1's current at tt (target i1), and sets
+    # Rf and Rg from A_R and gm7 at tt.
     variable plans {
         sky130 {
             sizes {
@@ -32,9 +30,30 @@ namespace eval sizing {
                 output    {type n w 4 l 0.3 ratio 6:6 dummies 1}
                 load      {type p w 2.65 l 0.4 fingers 16 rg 2500 rg_w 1.41 copies 2}
                 feedback  {w 0.35 value 35000}
-                bias      {type p w 2 l 0.5 ratio 2:8 dummies 1}
-                reference {w 0.69 value 7500}
             }
+            references {
+                mirror_rb {
+                    bias      {type p w 2 l 0.5 ratio 2:8 dummies 1}
+                    reference {w 0.69 value 7500}
+                }
+                vgs_r {
+                    bias      {type p w 2 l 0.5 ratio 2:8 dummies 1}
+                    loop      {type p w 2 l 0.5 ratio 2:2 dummies 1}
+                    sense     {wn 1 wp 0.42 l 0.5}
+                    drive     {wn 4 wp 0.42 l 0.5}
+                    reference {w 0.69 value 19000}
+                    startup   {w 0.35 value 200000 segments 2}
+                }
+                vgs_r_slow {
+                    bias      {type p w 2 l 0.5 ratio 2:8 dummies 1}
+                    loop      {type p w 2 l 0.5 ratio 2:2 dummies 1}
+                    sense     {wn 0.42 wp 0.42 l 1}
+                    drive     {wn 4 wp 0.42 l 1}
+                    reference {w 0.69 value 19000}
+                    startup   {w 0.35 value 200000 segments 2}
+                }
+            }
+            kept mirror_rb
             start {load_w 2.65 reference 7500}
             target {gain 705 vout 0.58 rf_ratio 50 rise 6}
         }
@@ -45,13 +64,53 @@ namespace eval sizing {
                 output    {type n w 0.92 l 0.13 ratio 2:6 dummies 1 copies 2}
                 load      {type p w 3.77 l 0.2 fingers 16 rg 1046 rg_w 0.5}
                 feedback  {w 0.5 value 4673}
-                bias      {type p w 2.7 l 0.65 ratio 1:5 dummies 1}
-                reference {w 0.5 value 4530}
             }
+            references {
+                mirror_rb {
+                    bias      {type p w 2.7 l 0.65 ratio 1:5 dummies 1}
+                    reference {w 0.5 value 4530}
+                }
+                vgs_r {
+                    bias      {type p w 2.7 l 0.65 ratio 1:5 dummies 1}
+                    loop      {type p w 2.7 l 0.65 ratio 1:1 dummies 1}
+                    sense     {wn 1 wp 0.5 l 0.5}
+                    drive     {wn 4 wp 0.5 l 0.5}
+                    reference {w 0.5 value 7000}
+                    startup   {w 0.5 value 60000 segments 6}
+                }
+                vgs_r_wide {
+                    bias      {type p w 2.7 l 0.65 ratio 1:5 dummies 1}
+                    loop      {type p w 2.7 l 0.65 ratio 1:1 dummies 1}
+                    sense     {wn 2 wp 0.5 l 0.5}
+                    drive     {wn 4 wp 0.5 l 0.5}
+                    reference {w 0.5 value 7000}
+                    startup   {w 0.5 value 60000 segments 6}
+                }
+                vgs_r_stiff {
+                    bias      {type p w 2.7 l 0.65 ratio 1:5 dummies 1}
+                    loop      {type p w 2.7 l 0.65 ratio 1:1 dummies 1}
+                    sense     {wn 3 wp 0.5 l 0.5}
+                    drive     {wn 4 wp 0.5 l 0.5 copies 4}
+                    reference {w 0.5 value 7640}
+                    startup   {w 0.5 value 100000 segments 10}
+                }
+            }
+            kept mirror_rb
             start {load_w 3.77 reference 4530}
             target {gain 480 vout 0.546 rf_ratio 8.2 rise 5.5}
         }
     }
+}
+
+# The plan's sizes with one of its references (the kept one unless named)
+proc sizing::plan_sizes {plan {reference ""}} {
+    if {$reference eq ""} {
+        set reference [dict get $plan kept]
+    }
+    if {![dict exists $plan references $reference]} {
+        error "sizing: the plan has no reference '$reference'"
+    }
+    return [dict merge [dict get $plan sizes] [dict get $plan references $reference]]
 }
 
 # sizes
@@ -83,7 +142,7 @@ proc sizing::fingers {sizes} {
 
 # The sizes of a plan with the solved load width, Rb, Rf and Rg
 proc sizing::sizes_of {plan solved} {
-    set sizes [dict get $plan sizes]
+    set sizes [plan_sizes $plan]
     dict set sizes load w [dict get $solved load_w]
     dict set sizes reference value [dict get $solved reference]
     foreach key {feedback rg} part {feedback load} field {value rg} {
@@ -107,8 +166,7 @@ proc sizing::finger {schematic part role} {
 
 # Deck lines that print the operating point as figures
 proc sizing::op_lines {kit schematic sizes} {
-    variable probes
-    set probe [dict get $probes $kit]
+    set probe [dict get $tia::probes $kit]
     set counts [fingers $sizes]
     set lines {}
     foreach {device part role type} {
@@ -251,10 +309,14 @@ proc sizing::solve {kit plan start folder {gain_corners ""} {level_corner ss_col
             }
         }
 
-        # Rb: A_R goes as 1/I1, and I1 as 1/Rb. The step is damped, because
-        # Rf and the load move with it.
-        set reference [expr {[dict get $solved reference] * pow([dict get $target gain] / $lowest, 0.8)}]
-        set reference [expr {round($reference)}]
+        # The reference's strip: A_R goes as 1/I1, and I1 as 1/R with either
+        # reference. The step is damped, because Rf and the load move with it.
+        if {[dict exists $target i1]} {
+            set aim [expr {[dict get $typical i_M1] / [dict get $target i1]}]
+        } else {
+            set aim [expr {[dict get $target gain] / $lowest}]
+        }
+        set reference [expr {round([dict get $solved reference] * pow($aim, 0.8))}]
 
         # load width: square law on M7's overdrive at the level corner
         set overdrive [expr {$vdd - [dict get $level v_out] - [dict get $level vth_M7]}]
@@ -269,12 +331,13 @@ proc sizing::solve {kit plan start folder {gain_corners ""} {level_corner ss_col
         set rg [expr {round([dict get $target rise] / [dict get $typical gm_M7])}]
         set next [dict create load_w $load_w reference $reference feedback $rf rg $rg]
         # settled when both conditions hold and the sizes no longer move
-        set settled [expr {abs($lowest / [dict get $target gain] - 1) < 0.005
+        set settled [expr {abs($aim - 1) < 0.005
             && abs([dict get $level v_out] - [dict get $target vout]) < 0.005
             && abs($load_w - [dict get $solved load_w]) < 0.0051
             && abs($reference / double([dict get $solved reference]) - 1) < 0.005
             && [dict exists $solved feedback] && abs($rf / double([dict get $solved feedback]) - 1) < 0.01}]
-        puts stderr [format "sizing step %d: lowest A_R %.1f Ohm, OUT %.3f V at %s, next %s" $step $lowest [dict get $level v_out] $level_corner $next]
+        puts stderr [format "sizing step %d: lowest A_R %.1f Ohm, I1 %.1f uA at tt, OUT %.3f V at %s, next %s" \
+            $step $lowest [expr {1e6 * [dict get $typical i_M1]}] [dict get $level v_out] $level_corner $next]
         if {$load_w == [dict get $solved load_w] && ($load_w == $w_min || $load_w == $w_max)
                 && abs([dict get $level v_out] - [dict get $target vout]) >= 0.005} {
             error [format "sizing: OUT stays at %.3f V at %s against %.3f V, with the load's finger width at the end of its range (%g um); the plan needs other fingers or copies for M7" \
@@ -325,9 +388,10 @@ proc sizing::noise_shares {text} {
     }
     set roles {
         input {a M1 b M2} middle {a M3 b M4} output {a M5 b M6} bias {a Mr b Mb}
-        load {b M7 rg Rg}
+        load {b M7 rg Rg} loop {a Ml b Mlo}
     }
-    set rails {feedback Rf reference Rb load Rg}
+    set rails {feedback Rf reference Rb load Rg startup Rs}
+    set inverters {sense Ms drive Md}
     set shares {}
     set names [dict keys $totals]
     foreach name $names {
@@ -349,13 +413,15 @@ proc sizing::noise_shares {text} {
         } elseif {[regexp {xdut\.x([a-z]+)\d+\.x(rg|[abd])} $name -> part role]} {
             if {$role eq "d"} {
                 set device dummies
-            } elseif {$part in {feedback reference}} {
+            } elseif {$part in {feedback reference startup}} {
                 set device [dict get $rails $part]
             } else {
                 set device [dict get $roles $part $role]
             }
-        } elseif {[regexp {xdut\.x(feedback|reference)\d+\.} $name -> part]} {
+        } elseif {[regexp {xdut\.x(feedback|reference|startup)\d+\.} $name -> part]} {
             set device [dict get $rails $part]
+        } elseif {[regexp {xdut\.x(sense|drive)\d+\.x[np]_} $name -> part]} {
+            set device [dict get $inverters $part]
         } else {
             continue
         }
@@ -446,7 +512,7 @@ proc sizing::noise_share_run {kit schematic sizes corner folder} {
     variable corners
     lassign [dict get $corners $corner] process temp
     lassign [tia::body_noise [tia::strips $schematic xdut]] noise_lines noise_control
-    set control [list op {*}$noise_control [lindex [tia::noise_average Iph out 1] 0] "setplot noise2" "print all" "echo done = 1"]
+    set control [list op {*}$noise_control [lindex [tia::noise_average Iph out 1] 0] "print all" "echo done = 1"]
     set deck [tia::deck "* noise shares of the amplifier at $corner" [concat [tia::front $schematic 1] $noise_lines] $control]
     set netlist [file join $folder tia.spice]
     file mkdir $folder
@@ -461,7 +527,7 @@ proc sizing::noise_share_run {kit schematic sizes corner folder} {
 proc sizing::write_sizes {kit sizes result} {
     global root
     set lines [list "# Generated by blocks/tia/size.tcl for $kit (make KIT=$kit size), [dict get $result steps] steps" "set sizes \{"]
-    foreach part {input middle output load feedback bias reference} {
+    foreach part [lmap {part primitive nets} [tia::parts_of $sizes] {set part}] {
         lappend lines [format "    %-9s \{%s\}" $part [dict get $sizes $part]]
     }
     lappend lines "\}"
@@ -476,9 +542,10 @@ proc sizing::write_report {kit sizes result figures faults noisiest shares limit
     set worst [dict create zt {} bw {} noise {} power {}]
     set lines [list ".. Generated by blocks/tia/size.tcl (make KIT=$kit size); do not edit" "" \
         "Amplifier sizing on $kit" [string repeat = [string length "Amplifier sizing on $kit"]] "" \
-        [format "The sizing settled in %d steps. K = %g (input %g, middle %g, output %g), Rf = %d Ohm, Rg = %d Ohm, Rb = %d Ohm and the load's finger width is %g um." \
+        [format "The sizing settled in %d steps. K = %g (input %g, middle %g, output %g), Rf = %d Ohm, Rg = %d Ohm, the reference's strip (%s) is %d Ohm and the load's finger width is %g um." \
             [dict get $result steps] [dict get $gains K] [dict get $gains input] [dict get $gains middle] [dict get $gains output] \
-            [dict get $sizes feedback value] [dict get $sizes load rg] [dict get $sizes reference value] [dict get $sizes load w]] \
+            [dict get $sizes feedback value] [dict get $sizes load rg] [dict get {mirror_rb {Rb under Mr} vgs_r {R of the Vgs/R reference}} [tia::reference_of $sizes]] \
+            [dict get $sizes reference value] [dict get $sizes load w]] \
         "Every figure below is from the schematic with the 100 fF load, 30 fF of wiring at IN and 10 fF at every other net, including the gate of M7." ""]
 
     lappend lines "Operating point" "---------------" ""
