@@ -36,6 +36,11 @@ SKY130
 * The implant around a narrow ``xhigh_po`` strip is widened to 1.27 um, so Magic's rule rpm.3 + rpm.6 + nsd.5a needs 0.785 um from the strip to N+ diffusion, not the 0.525 um that its message names.
   The KLayout deck does not flag this, so only Magic's DRC catches it.
 * The fixed-width ``res_xhigh_po`` models move about 15 % at the ``res`` corners (``polyres.error_pct`` from -15.6 to +15.0 % in the sign-off run of this issue).
+* The device corners sf and fs do not name the same thing in the two kits.
+  In SKY130's continuous models (``continuous/parameters_fet_sf.spice``) sf moves the nfet_01v8 threshold by -27 mV and its mobility by +5 %, and the pfet_01v8 threshold by 37 mV the slow way and its mobility by -10 %: a fast NMOS with a slow PMOS.
+  In SG13G2 (``models/cornerMOSlv.lib``, section ``mos_sf``) the NMOS parameters lie between tt and ss and the PMOS ones between tt and ff: a slow NMOS with a fast PMOS.
+  The operating points of ``make KIT=... reference`` agree: at -40 C, sf moves the threshold of M1 by -36 mV and that of Mb by +55 mV on SKY130, and by +23 mV and -24 mV on SG13G2.
+  A crossing named sf is therefore a different case on each kit, and the crossing pages name the corner as the kit names it.
 
 SG13G2
 ------
@@ -84,7 +89,10 @@ ngspice and the models
 * ngspice integrates a noise sweep into ``inoise_total`` and ``onoise_total`` only up to the last frequency of the sweep, not to the stop frequency.
   A logarithmic sweep of 20 points a decade from 1 MHz stops at 1.41 GHz for a 1.5 GHz band and at 4.47 GHz for a 5 GHz band, so an average over the band reads about 3 % low on a lone resistor and 6 % low on the SG13G2 amplifier, whose noise rises towards the band edge.
   The noise average sweeps linearly, about 2.5 MHz a step, so that the band edge is the last point.
-* A noise analysis with a summary interval (``noise v(out) Iph lin 2001 1e6 5e9 1``) leaves the integrated output noise of every device in the ``noise2`` plot.
+* ngspice numbers a new plot from a count that other analyses share, so the plots of a noise analysis are not always ``noise1`` and ``noise2``.
+  After an operating point and two ac sweeps the integrated noise landed in ``noise3``, and a deck that read it from ``noise2`` found no ``inoise_total``.
+  Right after ``noise`` the current plot is the integrated one, so the noise average reads it there.
+* A noise analysis with a summary interval (``noise v(out) Iph lin 2001 1e6 5e9 1``) leaves the integrated output noise of every device in the plot of integrated noise.
   BSIM4 devices appear as ``onoise_total.m.PATH`` with generators after a dot (``.id``), SKY130 resistors as ``onoise_total_r.PATH`` with ``_thermal`` and ``_1overf`` after it, and the compiled PSP and r3_cmc devices of SG13G2 as ``onoise_total_n.PATH`` with generators after an underscore, some of them named with spaces.
 * The drain current and saturation voltage of an operating point are ``id`` and ``vdsat`` in BSIM4 (SKY130) but ``ids`` and ``vdss`` in PSP (SG13G2).
 * Magic's Tcl has no ``clock`` command.
@@ -93,6 +101,13 @@ ngspice and the models
   The delay bench once wired every inverter row as a pair in this way, and rows of three and five now keep test cells of their own.
 * ``format %g`` keeps six significant digits, so cell names built with it gave two inductors whose Rg differs in the seventh digit one name, and the second drawing replaced the first.
   ``elan::tag`` writes a number as Tcl's shortest form that reads back to the same double.
+* An operating point that ngspice finds only on its second way prints ``Warning: Dynamic gmin stepping failed`` and then ``Note: True gmin stepping completed``, and its figures are good.
+  The runner used to fail every run that printed a failed stepping line; it now fails one only when no later stepping of the same search completes before the next figure or the end.
+  The Vgs/R reference candidates met this at several crossings.
+* A device's current is no vector of a transient unless the deck saves it first: ``save @m.xdut.xinput1.xa4.msky130_fd_pr__nfet_01v8[id]`` on SKY130, ``@n.PATH.nsg13_lv_nmos[ids]`` on SG13G2.
+  After ``save`` the node voltages are no longer kept unless ``all`` is saved as well.
+* An operating point of a loop reference can land on a second state.
+  The Vgs/R candidate on SKY130 at ff, high passives, 125 C and the nominal supply came out at 399 uA into IN and 10.6 mW, where 95 % and 105 % supply gave 125 and 129 uA; the power-up bench is the check that shows which state a start reaches.
 * SKY130 mirrors at L = 0.15 or 0.3 um lose 10 to 15 % of their current gain to drain-induced barrier lowering and output conductance, both in DC (drain voltages of the two sides differ) and in small signal (the output drain swings).
   Three such mirrors in a row put the amplifier's gain 30 to 50 % under the product K / gm7, which the 20 % sizing check does not allow.
 

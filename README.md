@@ -15,6 +15,8 @@ Both commands run on a fresh machine of the project's kind with nothing else set
 | `make KIT=sg13g2 primitives` | the primitive build of one kit only |
 | `make KIT=sg13g2 tia` | the amplifier's schematic and benches on one kit |
 | `make KIT=sg13g2 size` | solves the amplifier's sizes on one kit and rewrites `blocks/tia/sizes_KIT.tcl` and its sizing report `doc/sizing_KIT.rst` (a few minutes of ngspice runs, not part of the tests) |
+| `make KIT=sg13g2 reference` | runs the amplifier with each input bias reference of the kit's plan at the seven locked corners and the 39 crossings and writes `doc/reference_study_KIT.rst` (about ten minutes, not part of the tests); `tclsh blocks/tia/reference_hand.tcl` writes the hand calculation `doc/bias_reference_hand.rst` |
+| `make KIT=sg13g2 crossings` | the crossing screen: the ac, noise, supply, step and power-up benches at the 39 crossings in the four wiring cases, for the committed sizes and for the best reference that was not kept, `JOBS` workers side by side (one ngspice thread each, the cores by default), and writes `doc/crossings_KIT.rst` (tens of minutes, not part of the tests) |
 
 `.ci/run` installs the Debian packages the build uses, checks that the EDA tools and kits are present, calls `make test` and prints `signoff/pending`.
 
@@ -52,7 +54,7 @@ Each primitive configuration also plants five faults, patches in `tests/faults/`
 
 ## The amplifier
 
-The amplifier follows the three-mirror transimpedance amplifier of the architecture: M1 to M6 in three mirrors, the active inductor M7 with Rg at OUT, Rf from OUT back to IN, and the bias Mb mirrored from Mr and Rb. `blocks/tia/tia.tcl` turns the sizes of a kit into a placement list of primitives (input, middle and output mirrors, load, feedback, bias and reference, each repeated as often as its `copies` says) and writes the schematic netlist `tia` from the primitives' own subcircuits, so that the layout will be drawn from the same list.
+The amplifier follows the three-mirror transimpedance amplifier of the architecture: M1 to M6 in three mirrors, the active inductor M7 with Rg at OUT, Rf from OUT back to IN, and the bias Mb mirrored from Mr and Rb. `blocks/tia/tia.tcl` turns the sizes of a kit into a placement list of primitives (input, middle and output mirrors, load, feedback, and the parts of one input bias reference, each repeated as often as its `copies` says; the sizes name the reference by its parts) and writes the schematic netlist `tia` from the primitives' own subcircuits, so that the layout will be drawn from the same list.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -71,6 +73,12 @@ The amplifier follows the three-mirror transimpedance amplifier of the architect
 | `dc` | `vout_mv` | the output level with no input current, for the mismatch samples |
 
 The specification also holds the binding rows `settling` and `settling_mismatch`: after a 10 uA step at IN, from 0 and from 100 uA, OUT must stay within 5 % of the step's size of its final value after 10 ns, at every corner and over the 40 samples (design review RV-3). Their step bench comes with the eye and supply rejection benches, and until then both rows stand in `signoff/pending`.
+
+The input bias stays Mr and Rb on both kits. Its current follows the supply (from 95 to 105 % supply Ib rises by 32 % on SKY130 and 24 % on SG13G2 at tt), so references that do not follow VDD were worked by hand (`doc/bias_reference_hand.rst`) and simulated on the amplifier (`doc/reference_study_KIT.rst`): a beta multiplier, and a Vgs/R reference drawn from the library's primitives (`tia::references`: the strip R holds the gate-source voltage of the NMOS of a current-starved inverter, a second inverter pulls the PMOS diodes, a mirror returns the current into R, and a start-up strip lifts the inverters' middle node out of the state with no current). A new reference is kept only when its worst power and worst gm1 over the corners and crossings are no worse than those of Mr and Rb, its current moves by no more than 5 % from 95 to 105 % supply at tt, ss, -40 C and ff, 125 C, and it starts. None did; `doc/bias_reference.rst` gives the analysis and the attempts with their figures.
+
+The power-up bench (`tia::powerup_bench`) starts the block with every node at zero (`uic`), ramps VDD in 10 ns and in 10 us, and requires M1's current at the end of the run (1 us after the ramp) within 5 % of its operating-point value; a run that stops early, an M1 without current at the operating point or a missing figure fails. It runs in the own tests (`tests/bias.tcl`) at every locked corner and in the crossing screen at every crossing. Mr and Rb have no state without current, so the kept reference has no start-up path to plant out; the Vgs/R candidate of the crossing pages has one, and the own tests run the bench on it at tt, where it passes, and on a copy of the block script with the deliberate test bug `tests/faults/startup_removed.patch` (both ends of the start-up strip on ny), where it must fail and does on both kits. The step bench (`tia::step_bench`) steps 10 uA into IN from 0 and from 100 uA and prints `settle_ns`, the time after the step until OUT stays within 5 % of the step's size of the final value that an operating point at the stepped level gives, or `unsettled = 1` when OUT is still outside that band at the end of its 20 ns; it feeds the crossing screen, and the settling rows keep waiting for the eye and supply rejection benches.
+
+The crossing screen judges each design in four wiring cases (the routed nets at their allowance or bare, the gates of M7 at their allowance or at the capacitance that Magic extracts on the gate of the load cell drawn alone) and takes the worst of them for each row, as the architecture asks (First figures, Crossings). Its rows are the transimpedance, bandwidth, noise, power and settling rows and the peaking stretch row of the specification, judged against the specification's limits at each crossing.
 
 The sizing check compares the ac gain at tt with the product K/gm7 of the operating point and fails beyond 20 %. In the own tests (`sizing_check_tt`) it passes on SKY130 at 0.813 of the product and fails on SG13G2 at 0.469, where it stands in `signoff/pending` as a listed miss (design review SZ-1).
 
