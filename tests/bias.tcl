@@ -148,7 +148,8 @@ refuses combine_missing_wiring {crossings::combine [dict remove $result routed]}
 check cases_count {llength [crossings::cases]} 39
 check cases_unique {llength [lsort -unique [lmap case [crossings::cases] {dict get $case name}]]} 39
 check locked_count {llength [crossings::locked]} 7
-check limits_bandwidth {dict get [crossings::limits $kit] bandwidth} [list min [expr {$kit eq "sky130" ? 1.5 : 5}]]
+check limits_bandwidth {dict get [crossings::limits $kit] bandwidth} [list min [expr {$kit eq "sky130" ? 1.5 : 5}] 0]
+check limits_peaking_stretch {dict get [crossings::limits $kit] peaking} {max 3 1}
 set garbled_limits [file join $runs limits]
 file mkdir [file join $garbled_limits signoff]
 set saved_root $root

@@ -126,7 +126,7 @@ proc crossings::limits {kit} {
                 if {![string is double -strict $value]} {
                     error "crossings: the $side of $name is not a number: '$value'"
                 }
-                dict set limits $name [list $side $value]
+                dict set limits $name [list $side $value [regexp -line {^stretch = true} $block]]
             }
         }
     }
@@ -409,7 +409,7 @@ proc crossings::report {kit} {
         set sizes [string trim [read $channel]]
         close $channel
         set reference [tia::reference_of $sizes]
-        set heading "[string totitle $design] design: [expr {[string match *.tcl $file] ? "blocks/tia/$file" : "the committed amplifier with the reference $file"}], reference $reference"
+        set heading "[string totitle $design] design: [expr {[string match *.tcl $file] ? "blocks/tia/$file, reference $reference" : "the committed amplifier with the reference $file of the plan"}]"
         lappend lines $heading [string repeat - [string length $heading]] ""
         set gate [dict get [lindex [dict values $results] 0] gate]
         lappend lines [format "The gate of the load cell drawn alone extracts to %.2f fF. The reference's parts: %s." [expr {$gate * 1e15}] \
@@ -437,11 +437,15 @@ proc crossings::report {kit} {
         lappend lines [sizing::table {case "Zt dBOhm" "-3 dB GHz" "peaking dB" "noise pA/rtHz" "power mW" "settle ns" "I1 uA" "gm1 mS" "Ib uA" "power-up"} $table] ""
         set misses {}
         foreach {figure row worse} $rows {
-            lassign [dict get $limits $row] side limit
+            if {![dict exists $limits $row]} {
+                error "crossings: the specification has no row $row"
+            }
+            lassign [dict get $limits $row] side limit stretch
             dict for {name figures} $combined {
                 set value [dict get $figures $figure]
                 if {($side eq "min" && $value < $limit) || ($side eq "max" && $value > $limit)} {
-                    lappend misses [format "%s at %s: %s against %s %g (worst in the %s wiring case)" $row $name \
+                    lappend misses [format "%s%s at %s: %s against %s %g (worst in the %s wiring case)" $row \
+                        [expr {$stretch ? " (stretch row)" : ""}] $name \
                         [cell $value $figure] [expr {$side eq "min" ? ">=" : "<="}] $limit [dict get $figures ${figure}_wiring]]
                 }
             }
