@@ -44,6 +44,11 @@ By hand the supply enters only through the sense device's current, (s VDD - Vy) 
 
 Its loop has three nodes, and ny, the only one with a high impedance, is also its only slow pole, since the block may hold no capacitor. The loop gain is about (2 (VDD - Vy) / Vov_sense) times (2 Vx / Vov_drive). A wide sense device makes the supply term small but the loop gain high, and then the loop rings; a narrow one is stable but lets the supply through. That trade decides both kits.
 
+Where the hand calculation and the simulation part
+--------------------------------------------------
+
+The hand calculation holds the supply terms well (within 1.4 percentage points of the simulated swing for Mr and Rb, and within 1.6 for Vgs/R, on both kits) and gives the spread of Mr and Rb in the right sense but too wide: on SKY130 it puts Ib at 0.676 of tt at ss, -40 C and 1.604 at ff, 125 C, where the simulation gives 0.767 and 1.367. For Vgs/R on SKY130 it gets the temperature trend wrong: it puts Ib at 1.264 of tt at tt, 125 C, where the simulation gives 0.961 (``vgs_r``) and 0.977 (``vgs_r_slow``). The simulation implies that the sense device's gate-source voltage falls with temperature about as fast as the strip does, faster than kt1 of the model's first bin gives. The choice below rests on the simulated figures, and the hand calculation served to screen the kinds and to show where the supply enters.
+
 Attempts
 --------
 

@@ -216,6 +216,18 @@ if {[info exists argv0] && [file tail $argv0] eq "reference_hand.tcl"} {
         foreach candidate {mirror_rb beta_multiplier vgs_r} {
             lappend rows [list $candidate {*}[hand::summary $kit $candidate]]
         }
+        set locked {}
+        foreach candidate {mirror_rb beta_multiplier vgs_r} {
+            set row [list $candidate]
+            foreach case [lrange [hand::cases] 0 6] {
+                lassign $case name process passive temp supply
+                lappend row [format %.3f [hand::$candidate $kit $process $passive $temp $supply]]
+            }
+            lappend locked $row
+        }
+        lappend lines "Ib over its tt value at the seven locked corners:" "" \
+            [hand::table [concat reference [lmap case [lrange [hand::cases] 0 6] {lindex $case 0}]] $locked] "" \
+            "Over the seven locked corners and the 39 crossings:" ""
         lappend lines [hand::table {reference "Ib spread" "lowest Ib" "highest Ib" "worst power mW" "lowest gm1" "Ib 95 to 105 % (tt / ss_cold / ff_hot)"} $rows] ""
     }
     set channel [open [file join $root doc bias_reference_hand.rst] w]
