@@ -78,7 +78,7 @@ The input bias stays Mr and Rb on both kits. Its current follows the supply (fro
 
 The power-up bench (`tia::powerup_bench`) starts the block with every node at zero (`uic`), ramps VDD in 10 ns and in 10 us, and requires M1's current at the end of the run (1 us after the ramp) within 5 % of its operating-point value; a run that stops early, an M1 without current at the operating point or a missing figure fails. It runs in the own tests (`tests/bias.tcl`) at every locked corner and in the crossing screen at every crossing. Mr and Rb have no state without current, so the kept reference has no start-up path to plant out; the Vgs/R candidate of the crossing pages has one, and the own tests run the bench on it at tt, where it passes, and on a copy of the block script with the deliberate test bug `tests/faults/startup_removed.patch` (both ends of the start-up strip on ny), where it must fail and does on both kits. The step bench (`tia::step_bench`) steps 10 uA into IN from 0 and from 100 uA and prints `settle_ns`, the time after the step until OUT stays within 5 % of the step's size of the final value that an operating point at the stepped level gives, or `unsettled = 1` when OUT is still outside that band at the end of its 20 ns; it feeds the crossing screen, and the settling rows keep waiting for the eye and supply rejection benches.
 
-The crossing screen judges each design in four wiring cases (the routed nets at their allowance or bare, the gates of M7 at their allowance or at the capacitance that Magic extracts on the gate of the load cell drawn alone) and takes the worst of them for each row, as the architecture asks (First figures, Crossings). Its rows are the transimpedance, bandwidth, noise, power and settling rows and the peaking stretch row of the specification, judged against the specification's limits at each crossing.
+The crossing screen judges each design in four wiring cases (the routed nets at their allowance or bare, the gates of M7 at their allowance or at the capacitance that Magic extracts on the gate of the load cell drawn alone) and takes the worst of them for each row, as the architecture asks (First figures, Crossings). Its rows are the transimpedance, bandwidth, noise, power and settling rows and the peaking stretch row of the specification, judged against the specification's limits at each crossing. The gate capacitance that this extraction gives (5.04 fF for the SKY130 load cell) has not been compared with a hand calculation or a second extraction yet; only its parser has tests.
 
 The sizing check compares the ac gain at tt with the product K/gm7 of the operating point and fails beyond 20 %. In the own tests (`sizing_check_tt`) it passes on SKY130 at 0.813 of the product and fails on SG13G2 at 0.469, where it stands in `signoff/pending` as a listed miss (design review SZ-1).
 
