@@ -39,7 +39,6 @@ size:
 # crossings, and the crossing screen of the committed sizes: the ac, noise,
 # supply, step and power-up benches at the 39 crossings in four wiring cases,
 # JOBS workers side by side, one ngspice thread each (not part of the test)
-CROSSINGS := blocks/tia/crossings.tcl blocks/tia/size.tcl $(AMPLIFIER)
 JOBS ?= $(shell nproc)
 
 reference:

@@ -282,5 +282,13 @@ proc tia::fingers {schematic} {
         dict set counts $reference [lindex $count 0]
         dict set counts $output [lindex $count 1]
     }
+    set load 0
+    foreach entry [dict get $schematic placement] {
+        lassign $entry instance primitive params
+        if {[string trimright $instance 0123456789] eq "load"} {
+            incr load [dict get $params fingers]
+        }
+    }
+    dict set counts M7 $load
     return $counts
 }

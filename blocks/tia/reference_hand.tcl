@@ -6,6 +6,8 @@
 # tt gives each formula its level (anchor), so the page compares spreads and
 # supply changes, not absolute currents.
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] scripts rst.tcl]
+
 namespace eval hand {
     variable kits {
         sky130 {
@@ -21,7 +23,6 @@ namespace eval hand {
             p {tempco_per_k {-0.4485 / 303.15} beta_exponent -0.33954
                shift {tt 0 ss 0.01 ff -0.01 sf 0.037 fs -0.037} mobility {tt 1 ss 0.95 ff 1.05 sf 0.90 fs 1.10}}
             device_source "kt1 and ute (tnom 30 C) of the first bin of subckts sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 in continuous/models_fet.spice; Vth = Vth(tnom) + kt1 (T/Tnom - 1); the corner shifts sw_vth0 and sw_u0 of each device in continuous/parameters_fet_tt.spice, _ss, _ff, _sf and _fs (the PMOS shift given here on |Vth|)"
-            tref_device 30.0
             anchor {ib 159.5e-6 ratio 4 rb 11544 vth_p 0.9555 i1 156.9e-6 power 2.459 vx 0.74 vy 1.05 vov 0.17}
         }
         sg13g2 {
@@ -37,7 +38,6 @@ namespace eval hand {
             p {tempco_per_k -0.00075111 beta_exponent -1.6974
                shift {tt 0 ss 0.03 ff -0.03 sf -0.03 fs 0.03} mobility {tt 1 ss 0.95 ff 1.05 sf 1.05 fs 0.95}}
             device_source "stvfbo (taken as the threshold's fall per kelvin, its surface-potential part left out) and stbeto (tr 27 C) of sg13_lv_nmos and sg13_lv_pmos in models/sg13g2_moslv_parm.lib. The PSP corner sections of models/cornerMOSlv.lib (mos_ss, mos_ff, mos_sf, mos_fs) move ctl, themuo and other PSP parameters, not a threshold, so this page takes a threshold shift of 30 mV and a mobility factor of 5 % for a slow or fast device, an assumption of this calculation"
-            tref_device 27.0
             anchor {ib 253.4e-6 ratio 5 rb 5578 vth_p 0.3609 i1 255.0e-6 power 2.056 vx 0.47 vy 0.62 vov 0.25}
         }
     }
@@ -65,7 +65,6 @@ proc hand::device {kit type process temp} {
     set d [dict get $k $type]
     set tempco [expr [dict get $d tempco_per_k]]
     set shift [expr {[dict get $d shift $process] + $tempco * ($temp - 27.0)}]
-    set tref [expr {[dict get $k tref_device] + 273.15}]
     set beta [expr {[dict get $d mobility $process] * pow(($temp + 273.15) / 300.15, [dict get $d beta_exponent])}]
     return [list $shift $beta]
 }
@@ -174,32 +173,6 @@ proc hand::summary {kit candidate} {
         [join $swing " / "]]
 }
 
-proc hand::table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq ""} {
-            lappend lines $rule
-            continue
-        }
-        set index 0
-        lappend lines [string trimright [join [lmap cell $row {
-            set text [format "%-*s" [lindex $widths $index] $cell]
-            incr index
-            set text
-        }] "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
 
 if {[info exists argv0] && [file tail $argv0] eq "reference_hand.tcl"} {
     set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -226,9 +199,9 @@ if {[info exists argv0] && [file tail $argv0] eq "reference_hand.tcl"} {
             lappend locked $row
         }
         lappend lines "Ib over its tt value at the seven locked corners:" "" \
-            [hand::table [concat reference [lmap case [lrange [hand::cases] 0 6] {lindex $case 0}]] $locked] "" \
+            [rst::table [concat reference [lmap case [lrange [hand::cases] 0 6] {lindex $case 0}]] $locked] "" \
             "Over the seven locked corners and the 39 crossings:" ""
-        lappend lines [hand::table {reference "Ib spread" "lowest Ib" "highest Ib" "worst power mW" "lowest gm1" "Ib 95 to 105 % (tt / ss_cold / ff_hot)"} $rows] ""
+        lappend lines [rst::table {reference "Ib spread" "lowest Ib" "highest Ib" "worst power mW" "lowest gm1" "Ib 95 to 105 % (tt / ss_cold / ff_hot)"} $rows] ""
     }
     set channel [open [file join $root doc bias_reference_hand.rst] w]
     puts -nonewline $channel "[join $lines \n]\n"

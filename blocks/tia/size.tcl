@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root lib]
 package require elan
 source [file join $root scripts ngspice.tcl]
+source [file join $root scripts rst.tcl]
 source [file join $root blocks tia tia.tcl]
 source [file join $root blocks tia benches.tcl]
 
@@ -126,20 +127,6 @@ proc sizing::gains {sizes} {
     return $gains
 }
 
-# Finger counts of each device of the block, copies included
-proc sizing::fingers {sizes} {
-    set counts {}
-    foreach {part reference output} {input M1 M2 middle M3 M4 output M5 M6 bias Mr Mb} {
-        lassign [split [dict get $sizes $part ratio] :] a b
-        set copies [expr {[dict exists $sizes $part copies] ? [dict get $sizes $part copies] : 1}]
-        dict set counts $reference [expr {$a * $copies}]
-        dict set counts $output [expr {$b * $copies}]
-    }
-    set copies [expr {[dict exists $sizes load copies] ? [dict get $sizes load copies] : 1}]
-    dict set counts M7 [expr {[dict get $sizes load fingers] * $copies}]
-    return $counts
-}
-
 # The sizes of a plan with the solved load width, Rb, Rf and Rg
 proc sizing::sizes_of {plan solved} {
     set sizes [plan_sizes $plan]
@@ -155,25 +142,16 @@ proc sizing::sizes_of {plan solved} {
 
 # operating point
 
-# The first finger of a device in the schematic, as its ngspice path
-proc sizing::finger {schematic part role} {
-    set cell [dict get $schematic cells ${part}1]
-    if {![regexp -line "^(X$role\\d+) " [dict get $cell spice] -> name]} {
-        error "sizing: $part has no finger X$role"
-    }
-    return "xdut.x${part}1.[string tolower $name]"
-}
-
 # Deck lines that print the operating point as figures
 proc sizing::op_lines {kit schematic sizes} {
     set probe [dict get $tia::probes $kit]
-    set counts [fingers $sizes]
+    set counts [tia::fingers $schematic]
     set lines {}
     foreach {device part role type} {
         M1 input a n  M2 input b n  M3 middle a p  M4 middle b p
         M5 output a n  M6 output b n  M7 load b p  Mb bias b p
     } {
-        set path [format [dict get $probe device] [finger $schematic $part $role] $type]
+        set path [format [dict get $probe device] [tia::finger $schematic $part $role] $type]
         set count [dict get $counts $device]
         set id [dict get $probe id]
         set vdsat [dict get $probe vdsat]
@@ -437,35 +415,9 @@ proc sizing::ohm {db} {
     return [expr {10 ** ($db / 20.0)}]
 }
 
+# A reStructuredText simple table
 proc sizing::table {header rows} {
-    set widths {}
-    foreach column $header {
-        lappend widths [string length $column]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq ""} {
-            lappend lines $rule
-            continue
-        }
-        set cells {}
-        set index 0
-        foreach cell $row {
-            lappend cells [format "%-*s" [lindex $widths $index] $cell]
-            incr index
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
+    return [rst::table $header $rows]
 }
 
 proc sizing::main {kit} {
