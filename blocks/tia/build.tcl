@@ -13,9 +13,14 @@ proc write_file {path text} {
     close $channel
 }
 
-proc read_sizes {kit} {
+# The sizes of a kit, from its committed sizes file or from another file
+# in blocks/tia
+proc read_sizes {kit {file ""}} {
     global root
-    set path [file join $root blocks tia sizes_$kit.tcl]
+    if {$file eq ""} {
+        set file sizes_$kit.tcl
+    }
+    set path [file join $root blocks tia $file]
     if {![file readable $path]} {
         error "tia build: no sizes file $path"
     }

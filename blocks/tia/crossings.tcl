@@ -271,18 +271,9 @@ proc crossings::design_sizes {kit design folder} {
     variable designs
     set entry [dict get $designs $kit $design]
     if {[string match *.tcl $entry]} {
-        return [read_sizes $entry]
+        return [::read_sizes $kit $entry]
     }
-    return [candidate $kit [read_sizes [dict get $designs $kit committed]] $entry $folder]
-}
-
-proc crossings::read_sizes {name} {
-    global root
-    set path [file join $root blocks tia $name]
-    if {![file readable $path]} {
-        error "crossings: no sizes file $path"
-    }
-    return [apply {{path} {source $path; return $sizes}} $path]
+    return [candidate $kit [::read_sizes $kit [dict get $designs $kit committed]] $entry $folder]
 }
 
 # Run this shard's share of the cases for every design of the kit, each
@@ -528,7 +519,7 @@ proc crossings::study {kit} {
     global root
     variable designs
     set folder [file join $root build $kit reference]
-    set committed [read_sizes [dict get $designs $kit committed]]
+    set committed [::read_sizes $kit [dict get $designs $kit committed]]
     set plan [dict get $sizing::plans $kit]
     set candidates [dict create [tia::reference_of $committed] $committed]
     dict for {reference parts} [dict get $plan references] {
