@@ -23,6 +23,17 @@ Magic
 * ``select top cell`` followed by ``delete`` does not remove the instances of the loaded cell, because the top cell is not a child of the edit cell.
   A cell drawn again under its old name kept the subcell of its first drawing beside the new one, and a test that drew some 700 cells this way ended Magic 8.3.629 with a segmentation fault on SG13G2.
   ``elan::start_cell`` selects everything in a large box and deletes that instead.
+* Magic 8.3.629 gives a finger whose drain and source both lie on the rail, as the dummies at the ends of a row do, no junction of its own.
+  ``ext2spice`` then writes the node's totals on one terminal of one such finger and 0 on the others.
+  On SKY130 the total is the node's whole diffusion, so in the junction tests of ``tests/primitives.tcl`` one dummy of ``mirror_n_w2_l0p5_3x4_d1`` carries ``as=3.38 ps=27.38``, all of VSS (``build/sky130/junctions/flat_mirror_n_w2_l0p5_3x4_d1.spice``).
+  The SG13G2 extraction style gives diffusion no resistance class, and the same test's extraction gives the node's Metal1 instead, ``as=2.6439p ps=27.7u`` where VSS holds 4.4 um2 of diffusion.
+  These fingers sit rail to rail with their bulk on that rail and carry no signal.
+  The subcircuits write each region's share for them, and the tests compare the sum over each node with its drawn diffusion.
+* ``ext2spice hierarchy off`` on a cell with two instances of one subcell gives the second instance's junctions wrong, as zeros or as sums over both instances, while the hierarchical netlist of the same extraction is right.
+  The junction tests flatten a copy of the cell (``flatten -dotoplabels``) and extract the copy.
+* ``select save`` writes its file in lambda when every edge lies on the lambda grid, and in internal units after a ``magscale 1 2`` line otherwise.
+  A reader of such files must take the scale from each file.
+* Magic's Tcl interpreter answers ``clock milliseconds`` with "invalid command name", so a script that times itself inside Magic calls ``::tcl::clock::milliseconds``.
 
 SKY130
 ------
@@ -110,6 +121,15 @@ ngspice and the models
   The Vgs/R candidate on SKY130 at ff, high passives, 125 C and the nominal supply came out at 399 uA into IN and 10.6 mW, where 95 % and 105 % supply gave 125 and 129 uA; the power-up bench is the check that shows which state a start reaches.
 * SKY130 mirrors at L = 0.15 or 0.3 um lose 10 to 15 % of their current gain to drain-induced barrier lowering and output conductance, both in DC (drain voltages of the two sides differ) and in small signal (the output drain swings).
   Three such mirrors in a row put the amplifier's gain 30 to 50 % under the product K / gm7, which the 20 % sizing check does not allow.
+* The SKY130 MOS subcircuits set ``as``, ``ad``, ``ps`` and ``pd`` to 0 unless the device line gives them, and pass them on to BSIM4, so a device without them has no source or drain junction at all.
+  The models read these numbers through their ``.option scale=1u``, so the subcircuits write them bare in um2 and um.
+  With ``permod = 1`` the perimeters include the gate edge, as the subcircuits write them.
+* The SG13G2 subcircuits (``sg13_lv_nmos`` and ``sg13_lv_pmos`` in ``sg13g2_moslv_mod.lib``) estimate all four figures from ``w`` and ``ng`` when ``as`` is 0 or missing, with 0.34 um of diffusion at an open end (``z1``) and 0.38 um between two gates (``z2``).
+  For ``ng=1`` the estimate gives the finger an open end on each side, which is more junction than a finger in a shared row has.
+  A written ``as`` switches the estimate off for all four, and the model then takes ``as``, ``ad``, ``ps`` and ``pd`` as given with no correction for ``ng``.
+  An extracted dummy whose ``as`` is 0 (see the Magic note above) falls back to the estimate.
+* Tcl's ``string is double`` accepts ``NaN`` and ``Inf`` in any case, and ngspice prints ``-nan`` when an integration goes wrong (a wiring search made for the architecture met it in the noise of two points with no wiring).
+  ``ngspice::figures`` and ``tia::worst`` therefore refuse any figure that contains ``nan``, and a point whose run prints one fails.
 
 Sign-off
 --------

@@ -275,6 +275,7 @@ source [file join $root tests active_inductor.tcl]
 source [file join $root tests starved_inverter.tcl]
 source [file join $root tests names.tcl]
 source [file join $root tests placement.tcl]
+source [file join $root tests junctions.tcl]
 
 set counts [harness::report "$kit:"]
 set channel [open $outfile w]

@@ -273,20 +273,60 @@ proc elan::draw_row {type w l gates regions nets} {
     return $pins
 }
 
-# SPICE lines for the devices of a row
+# Widths of the diffusion regions of a row along x: an open end at each side
+# and a contacted region between two gates, as draw_row draws them
+proc elan::row_widths {regions} {
+    set last [expr {[llength $regions] - 1}]
+    set shared [expr {[rule contact] + 2 * [rule contact_gate]}]
+    return [lmap region $regions index [lsearch -all $regions *] {
+        expr {$index == 0 || $index == $last ? [rule diff_end] : $shared}
+    }]
+}
+
+# The junction of each diffusion region of fingers w wide, as the share of
+# one finger beside it: {area perimeter} in um2 and um. A region at an open
+# end belongs whole to its one finger, and a region between two gates is
+# split in half between them, as Magic's extraction splits it. The
+# perimeter is the region's whole outline, gate edges included.
+proc elan::region_shares {w widths} {
+    set last [expr {[llength $widths] - 1}]
+    set shares {}
+    foreach width $widths index [lsearch -all $widths *] {
+        set fingers [expr {$index == 0 || $index == $last ? 1.0 : 2.0}]
+        lappend shares [list [expr {$w * $width / $fingers}] [expr {2 * ($w + $width) / $fingers}]]
+    }
+    return $shares
+}
+
+# The as, ad, ps and pd fields of one finger in the kit's units, from the
+# shares of its drain and source regions
+proc elan::junction_fields {drain source} {
+    lassign $drain ad pd
+    lassign $source as ps
+    return [format [dict get $elan::kit junction_format] \
+        {*}[lmap value [list $as $ad $ps $pd] {format %.6g [expr {round($value * 1e6) / 1e6}]}]]
+}
+
+# SPICE lines for the devices of a row, each with the junctions of its drawn regions
 proc elan::row_lines {type w l gates regions nets} {
     set model [device $type model]
     set bulk [dict get $nets S]
+    set shares [region_shares $w [row_widths $regions]]
     set lines {}
     set index 0
     foreach device [finger_devices $gates $regions] {
         lassign $device gate drain g source
+        # the finger between region index and index + 1: its drain is the
+        # region that is no source, or the left one of a dummy
+        set left [lindex $shares $index]
+        set right [lindex $shares $index+1]
+        set junctions [expr {$gate ne "D" && [lindex $regions $index] eq "S" ? [junction_fields $right $left] : [junction_fields $left $right]}]
         incr index
         set terminals {}
         foreach net [list $drain $g $source] {
             lappend terminals [expr {$net eq "G" ? [dict get $nets DA] : [dict get $nets $net]}]
         }
-        lappend lines [format [dict get $elan::kit mos_format] [string tolower $gate]$index {*}$terminals $bulk $model [format %g $w] [format %g $l]]
+        lappend lines "[format [dict get $elan::kit mos_format] [string tolower $gate]$index {*}$terminals $bulk $model [format %g $w] [format %g $l]] $junctions"
     }
     return $lines
 }

@@ -26,14 +26,18 @@ proc elan::starved_inverter {params} {
     set pins [draw_starved_inverter $wn $wp $l]
     finish_cell $pins
 
+    # each side has three regions: the rail's and the output's at the open
+    # ends, and the inner node between the two gates, one poly space wide
+    set widths [list [rule diff_end] [rule poly_space] [rule diff_end]]
     set lines {}
-    foreach {device drain gate source bulk type w} [list \
-        n_limiter inner_n VBN VSS VSS n $wn \
-        n_switch OUT IN inner_n VSS n $wn \
-        p_switch OUT IN inner_p VDD p $wp \
-        p_limiter inner_p VBP VDD VDD p $wp] {
-        lappend lines [format [dict get $elan::kit mos_format] $device $drain $gate $source $bulk \
-            [device $type model] [format %g $w] [format %g $l]]
+    foreach {device drain gate source bulk type w d s} [list \
+        n_limiter inner_n VBN VSS VSS n $wn 1 0 \
+        n_switch OUT IN inner_n VSS n $wn 2 1 \
+        p_switch OUT IN inner_p VDD p $wp 2 1 \
+        p_limiter inner_p VBP VDD VDD p $wp 1 0] {
+        set shares [region_shares $w $widths]
+        lappend lines "[format [dict get $elan::kit mos_format] $device $drain $gate $source $bulk \
+            [device $type model] [format %g $w] [format %g $l]] [junction_fields [lindex $shares $d] [lindex $shares $s]]"
     }
     return [result $name $p $pins $lines]
 }

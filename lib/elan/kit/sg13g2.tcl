@@ -66,6 +66,8 @@ dict set elan::kit devices {
     p {model sg13_lv_pmos w_min 0.30 w_max 4.0 l_min 0.13 l_max 2.0}
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%su l=%su ng=1}
+# Junction area and perimeter of each finger (as, ad, ps, pd): um2 written with the suffix p (1e-12 m2) and um with the suffix u
+dict set elan::kit junction_format {as=%sp ad=%sp ps=%su pd=%su}
 
 # Thinnest gate oxide of the two devices in m (toxo of sg13g2_lv_pmos in the
 # kit's sg13g2_moslv_parm.lib), which sets the delay bench's window

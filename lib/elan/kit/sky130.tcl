@@ -73,6 +73,8 @@ dict set elan::kit devices {
     p {model sky130_fd_pr__pfet_01v8 w_min 0.42 w_max 4.0 l_min 0.15 l_max 2.0}
 }
 dict set elan::kit mos_format {X%s %s %s %s %s %s w=%s l=%s}
+# Junction area and perimeter of each finger (as, ad, ps, pd) in um2 and um, which the models read through their scale of 1u
+dict set elan::kit junction_format {as=%s ad=%s ps=%s pd=%s}
 
 # Thinnest gate oxide of the two devices in m (toxe of the nfet_01v8 model
 # at tt), which sets the delay bench's window
