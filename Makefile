@@ -7,7 +7,7 @@ LIBRARY := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) cells/primitives.tcl sc
 AMPLIFIER := $(wildcard lib/elan/*.tcl lib/elan/kit/*.tcl) blocks/tia/tia.tcl blocks/tia/benches.tcl blocks/tia/build.tcl
 CONFIGS := $(KITS:%=signoff/primitives_%.toml) $(KITS:%=signoff/tia_%.toml)
 
-.PHONY: all test primitives tia size reference crossings build-all tests signoff datasheet clean
+.PHONY: all test primitives tia size reference crossings study study-table build-all tests signoff datasheet clean
 
 all: signoff datasheet
 
@@ -49,6 +49,17 @@ crossings:
 	@rm -rf build/$(KIT)/crossings && mkdir -p build/$(KIT)/crossings
 	seq 1 $(JOBS) | xargs -P $(JOBS) -I{} sh -c 'KIT=$(KIT) STEP=run SHARD={}/$(JOBS) $(MAGIC) blocks/tia/crossings.tcl > build/$(KIT)/crossings/shard_{}.log 2>&1 || { tail -n 20 build/$(KIT)/crossings/shard_{}.log; exit 1; }'
 	KIT=$(KIT) STEP=report $(MAGIC) blocks/tia/crossings.tcl > build/$(KIT)/crossings/report.log 2>&1 || { tail -n 20 build/$(KIT)/crossings/report.log; exit 1; }
+
+# The design study: its attempts over JOBS workers, the final points run
+# again at every corner, and its generated page doc/study_$(KIT).rst (about an
+# hour of ngspice runs on two cores, not part of the test)
+study:
+	@rm -rf build/$(KIT)/study && mkdir -p build/$(KIT)/study
+	KIT=$(KIT) JOBS=$(JOBS) STEP=all $(MAGIC) blocks/tia/study.tcl > build/$(KIT)/study/study.log 2>&1 || { tail -n 20 build/$(KIT)/study/study.log; exit 1; }
+
+study-table:
+	KIT=$(KIT) STEP=table $(MAGIC) blocks/tia/study.tcl > build/$(KIT)/study/table.log 2>&1 || { tail -n 20 build/$(KIT)/study/table.log; exit 1; }
+	KIT=$(KIT) STEP=page $(MAGIC) blocks/tia/study.tcl > build/$(KIT)/study/page.log 2>&1 || { tail -n 20 build/$(KIT)/study/page.log; exit 1; }
 
 build-all: $(KITS:%=build/%/built) $(KITS:%=build/%/tia/built)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the plan before design work, DR-1 to DR-9 from the design review of the plan, SR-1 from a second review and PR-1 to PR-3 from schematic probes, with the fix for each and the test or run that covers it.
+This table holds the faults found in the plan before design work, DR-1 to DR-9 from the design review of the plan, SR-1 from a second review, PR-1 to PR-3 and PR-7 from schematic probes, and RV-1, RV-4, RV-6 and RV-7 from the reviews of the layout and bias plans, with the fix for each and the test or run that covers it.
 SZ-1 was found by our own sizing runs of the amplifier schematic.
 The amplifier exists as a schematic with its sizing script and its ac, noise, supply and dc benches; its layout, the remaining benches and the Verilog-A model are not built yet, and rows that wait on them say so.
 The sizing reports named below are the generated pages "Amplifier sizing on sky130" and "Amplifier sizing on sg13g2" (``make KIT=... size``), and the own tests are the cases of tests/tia.tcl, run by ``make test``.
@@ -21,7 +21,7 @@ The sizing reports named below are the generated pages "Amplifier sizing on sky1
      - high
      - With Rf at only four times A_R on SG13G2 at tt (A_R = 185 Ohm, Rf = 740 Ohm, gm1 = 8 mS), the loop, the loading of IN and OUT by Rf and the feed-forward through Rf leave the closed-loop gain at 0.50 to 0.71 of the product for K between 1 and 4. The sizing check then fails by 30 to 50 %.
      - The architecture, section Sizing, gives the whole Zt expression. Rf is chosen for a ratio of at least 0.85 at tt, which puts it near 10 to 15 A_R, and the bandwidth budget takes no help from Rf.
-     - The sizing check (case sizing_check_tt) passes on SKY130, where the ac gain at tt is about 0.81 of A_R with Rf = 50 A_R, and fails on SG13G2 (0.47 of A_R, a listed miss) for the mirror losses of SZ-1 rather than for Rf. The Rf terms of the expression alone give 0.95 (SKY130) and 0.80 (SG13G2) of A_R at tt. Case zt_expression holds the expression, worked by hand from gm1, gm7, K and Rf, to the ac bench at tt within 25 % (0.85 on SKY130, a listed miss at 0.59 on SG13G2), and the sizing reports print each term at seven corners.
+     - The sizing check (case sizing_check_corners, at the seven locked corners) fails on both kits for the mirror losses of SZ-1 rather than for Rf, a listed miss: SKY130 reads -32.4 % at ff, -40 C with Rf = 50 A_R, SG13G2 -56.2 % at ss, -40 C. The Rf terms of the expression alone give 0.95 (SKY130) and 0.80 (SG13G2) of A_R at tt. Case zt_expression holds the expression, worked by hand from gm1, gm7, K and Rf, to the ac bench at tt within 25 % (0.85 on SKY130, a listed miss at 0.59 on SG13G2), and the sizing reports print each term at seven corners.
    * - DR-2
      - The gain product fixes no sizes
      - high
@@ -97,6 +97,30 @@ The sizing reports named below are the generated pages "Amplifier sizing on sky1
    * - SZ-1
      - Three simple mirrors hold the gain well under the product K/gm7
      - high
-     - The ac gain at tt is about 0.81 of A_R on SKY130 and 0.47 on SG13G2, against the 0.8 that the 20 % check allows. Each mirror passes less signal current than its drawn ratio, because the diode of each stage shares its node with the output conductance of the device that drives it, and the two sides of each mirror sit at different drain voltages. At tt the mirror chain alone passes 0.84 (SKY130) and 0.57 (SG13G2) of A_R, and Rf loading comes on top (0.95 of A_R on SKY130 at Rf = 50 A_R, 0.80 on SG13G2). The SG13G2 low-voltage NMOS keeps a gm/gds under about 25 at every length up to 0.5 um, so there the nodes lose 8 to 22 % each and length cannot buy it back. On SKY130, longer and wider mirrors lifted the ratio from 0.51 to 0.81 (SKY130 design study), at the cost of bandwidth, which keeps 0.008 GHz of margin at its worst corner, and the ratio is still 0.78 at the cold corners.
+     - The ac gain at tt is about 0.81 of A_R on SKY130 and 0.47 on SG13G2, against the 0.8 that the 20 % check allows. Each mirror passes less signal current than its drawn ratio, because the diode of each stage shares its node with the output conductance of the device that drives it, and the two sides of each mirror sit at different drain voltages. At tt the mirror chain alone passes 0.84 (SKY130) and 0.57 (SG13G2) of A_R, and Rf loading comes on top (0.95 of A_R on SKY130 at Rf = 50 A_R, 0.80 on SG13G2). The SG13G2 low-voltage NMOS keeps a gm/gds under about 25 at every length up to 0.5 um, so there the nodes lose 8 to 22 % each and length cannot buy it back. On SKY130 the mirrors at 0.3 um gave 0.81 at tt and 0.78 at the cold corners, and with the junction areas and the four wiring cases no point of the SKY130 design study with mirrors that long held the bandwidth row, so the kept point's shorter mirrors read 0.68 of A_R at ff, -40 C.
      - None on SG13G2 yet. The check keeps its 20 % limit. Reading the product from the operating point's branch currents instead of the drawn ratios, or cascoding the mirrors, would change the architecture and needs a reviewer's reading first.
-     - Case sizing_check_tt (a listed miss, failing on SG13G2 only) and the closed-loop gain table of each sizing report, whose last column gives the mirror chain's own gain from the operating point's gm and gds.
+     - Case sizing_check_corners (a listed miss on both kits) and the closed-loop gain table of each sizing report, whose chain column gives the mirror chain's own gain from the operating point's gm and gds.
+   * - RV-1
+     - The SKY130 schematic had no junction capacitance
+     - high
+     - The primitives wrote each finger as w and l only, and the SKY130 models then take no junction. With the areas that Magic gives the drawn cells, the sizes committed before the SKY130 design study fell from 1.508 to 1.433 GHz at ss, 125 C, the worst of the four wiring cases.
+     - Every primitive writes as, ad, ps and pd of each finger from its drawn diffusion, and SKY130 was sized again with them (SKY130 design study).
+     - The junction cases of tests/junctions.tcl (odd and even finger counts of every primitive on both kits against Magic's extraction), the primitive sign-off's LVS, and the final table of the search record of the SKY130 design study (the sizes before the study with and without junction areas).
+   * - RV-4
+     - The gain check was judged at tt only
+     - high
+     - The SKY130 point read 0.813 of A_R at tt but 0.779 to 0.781 at the three -40 C corners.
+     - The check is judged at all seven corners on both kits. On SKY130 it is recorded unmet after the attempts of the SKY130 design study, because the mirror lengths that hold it miss the bandwidth row.
+     - Case sizing_check_corners and the closed-loop gain table of each sizing report.
+   * - PR-7 and RV-6
+     - Full and bare wiring do not bound the bandwidth
+     - high
+     - Capacitance on the gate of M7 deepens the active inductor's peaking while the routed nets slow the poles, so neither end of the allowance is a worst case.
+     - Every sizing run and study point is judged in four wiring cases (routed nets at their allowance or bare, gates of M7 at 10 fF or at the value that Magic extracts for the load cell alone), and bandwidth and transimpedance are the lowest and peaking and noise the highest of the four.
+     - Cases wiring_* of tests/tia.tcl (the worst of four cases in both orders, a missing case and a figure that is not a number, and two cases of the one-run deck against benches written for each case alone), the every-wiring-case table of the SKY130 sizing report, and the search record of the SKY130 design study.
+   * - RV-7
+     - The worst SKY130 crossing is a resistor corner
+     - high
+     - At ss with low passives at 125 C the bandwidth falls below the locked ss, 125 C, although the bias current is higher there.
+     - The crossings ss with low passives at 125 C and ff with low passives at 125 C and 105 % supply screen every sizing run and study point beside the locked corners, and the kept SKY130 point is run at all 39 crossings.
+     - The screening rows of the SKY130 sizing report (the kept point's bandwidth is lowest at that crossing) and the crossing page of SKY130 ("Crossings of the amplifier on sky130").

@@ -1,77 +1,66 @@
 SKY130 amplifier design study
 =============================
 
-The SKY130 amplifier meets every binding row on the schematic with room, so its study is about the sizing check and the design targets.
-The check wants the ac gain within 20 % of the product K/gm7, and each simple mirror gives away a few percent of its drawn ratio.
-We therefore moved the mirrors to longer channels and lower current densities, and spent the noise margin on the accuracy of the mirrors.
-The committed point and all its figures are in the report "Amplifier sizing on sky130" (``make KIT=sky130 size``).
+The SKY130 amplifier is sized by the sizing script from a plan (the mirrors, lengths and widths, and the targets for A_R, the output level, Rf and Rg's rise), and this study chooses the plan.
+Two things made the earlier SKY130 point fall short once they were judged.
+The primitives now write the junction areas of every finger, which the SKY130 models otherwise take as zero, and the wiring allowance is judged in four cases instead of at its full value.
+With both, the sizes committed before the study read 1.433 GHz at ss, 125 C, against 1.508 GHz without the junction areas, under the 1.5 GHz row.
+They also peaked by 5.0 dB at ss, -40 C with 100 uA into IN, and drew 3.970 mW at ff with low passives at 125 C and 105 % supply, over the 3.8 mW target.
+These figures are the first two entries of the final table in the search record ("Search record of the sky130 design study").
 
-Points tried
-------------
+How a point is judged
+---------------------
 
-Every point has K = 2 (input 4:8 in two copies, middle 8:8, output 6:6) and the bias and reference of the committed sizes.
-The sizing script solved each of them for its own plan.
-The first, third and fourth rows are full seven-corner sizing runs, and the other rows are solver runs of the same script over tt, ss at -40 and 125 C and ff at 125 C, whose figures are the worst of those four corners.
-Gain / A_R is the ac gain at tt over the product, and the other columns carry the wiring allowance of the design targets.
+``make KIT=sky130 study`` runs the study, and ``make KIT=sky130 study-table`` runs the final point of every attempt again and writes the search record.
+Every point is a set of changes to the plan.
+The sizing script solves it: the load's finger width puts OUT at 0.58 V at ss, -40 C, the reference's strip sets the lowest A_R over the seven corners to the target, Rf is a multiple of A_R and Rg a multiple of 1/gm7 at tt.
+The solved sizes are then run at the seven locked corners and at two screening crossings, ss with low passives at 125 C (the worst crossing for bandwidth) and ff with low passives at 125 C and 105 % supply (the worst for power).
+Each run goes through the four wiring cases, and each figure is the worst of the four cases and of 0 and 100 uA into IN.
+The grids are fixed and no point is drawn at random, so a rerun gives the same record, and the 68 points of the seven grids are the whole search.
 
-.. list-table::
-   :header-rows: 1
+A point is kept by the rule of the architecture (Design study).
+Points that hold every binding row come first, then those that also hold the noise and power targets, then the sizing check, then peaking within 3 dB.
+Within the best class the widest bandwidth is wanted, and of the points within 2 % of it the one with the least peaking is kept.
+Where the best class holds every binding row but not peaking, bandwidth beyond the row is never bought with peaking, so the point with the least peaking is kept.
+Each attempt starts from the point that the attempt before it kept.
 
-   * - Point
-     - Change from the row above
-     - Gain / A_R at tt
-     - Bandwidth (GHz)
-     - Noise (pA/rtHz)
-     - Power (mW)
-   * - A
-     - every device at L = 0.15 um, Rf = 14 A_R
-     - 0.51
-     - 1.70
-     - 27.9
-     - 3.57
-   * - B
-     - input mirror at 0.3 um, middle and output mirrors and M7 at 0.5 um, middle and output fingers 4 and 3 um wide
-     - 0.67
-     - 1.37
-     - 26.5
-     - 3.77
-   * - C
-     - middle mirror in two copies at 0.3 um, Rf = 25 A_R
-     - 0.76
-     - 1.51
-     - 24.2
-     - 3.69
-   * - D
-     - input fingers 3 um wide, output mirror 4 um at 0.3 um, Rf = 40 A_R
-     - 0.79
-     - 1.55
-     - 26.5
-     - 3.68
-   * - E
-     - Rf = 50 A_R, OUT at 0.62 V at ss, -40 C
-     - 0.83
-     - 1.28
-     - 26.3
-     - 2.79
-   * - F
-     - three copies of M7 at 0.4 um, A_R of 600 Ohm, Rg at 7/gm7, OUT at 0.6 V
-     - 0.81
-     - 1.51
-     - 26.8
-     - 3.60
-   * - G
-     - two copies of M7, A_R of 650 Ohm, OUT at 0.58 V
-     - 0.81
-     - 1.64
-     - 26.8
-     - 3.59
+Attempts
+--------
 
-Longer channels lift the mirrors' intrinsic gain, and wider fingers at the same current bring each mirror's two drains closer in voltage, so the DC ratio error of each stage falls from about 7 % to 1 to 3 %.
-A higher output level puts M6 at the drain voltage of M5, and a larger Rf takes the Rf loading of the gain from 0.85 to 0.95 of A_R.
-Each of these costs bandwidth, through the larger gates at n2, n4 and OUT or through the lower current that a wider M7 asks for at the same A_R.
-Point E shows the limit: the check passes with room, but the bandwidth falls to 1.28 GHz.
-The active inductor buys the bandwidth back (points F and G), at the price of peaking, which reached 3.4 dB at ss, -40 C in point G with the wiring allowance.
+The first attempt searched the active inductor, with Rg's rise from 3 to 6 over 1/gm7 and M7 from 0.3 to 0.5 um long, on the mirrors committed before (0.3 um, widths of 3 and 4 um).
+No point reached 1.5 GHz (1.435 GHz at best, at the old rise of 6 and 0.4 um).
+Shorter M7 costs current at the same A_R, and the lower rises trade bandwidth for peaking almost one for one, so the attempt kept its starting point.
 
-The committed point follows G with Rg at 6/gm7 and an A_R of 705 Ohm, which trades most of G's bandwidth margin for less peaking and less power.
-It meets every design target, each narrowly: 1.508 GHz at ss, 125 C, 26.5 pA/rtHz and 3.37 mW at ff, 125 C, with the gain at 0.81 of A_R at tt.
-Its peaking stays under 1.8 dB with the wiring allowance, but the bare schematic that sign-off runs peaks by 4.7 dB at ss, -40 C, over the 3 dB stretch row, so the layout's own capacitance will decide it.
+The second attempt shortened the mirrors.
+Middle and output mirrors at 0.2 um and the input mirror at 0.25 um took the bandwidth to 1.616 GHz, but at the same A_R the current rose and the power at the 105 % crossing reached 4.207 mW, over the 4 mW row.
+
+The third attempt cut the current gain K of the chain from 2 to 1.5 (input mirror 4:6 in place of 4:8), which takes a quarter of the current out of M2 to M7.
+At a lowest A_R of 670 Ohm the block held every binding row and both targets (1.508 GHz, 3.585 mW, 30.0 pA/rtHz), and K of 1 put the noise over its target.
+
+The fourth attempt narrowed the mirror fingers at that current.
+Fingers of 2 um on all three mirrors gave 1.631 GHz at the same power, but with more peaking, and under the rule the attempt kept its starting widths.
+
+The fifth attempt spent a little more current (a lowest A_R of 620 Ohm, 3.773 mW at the 105 % crossing) on a lower rise of Rg.
+Peaking fell by about 1.4 dB for each unit of rise, and at a rise of 4.5 the block held every binding row at 1.503 GHz with 3.21 dB of peaking.
+
+The sixth attempt came back to the widths with that lower rise.
+With 2 um fingers the bandwidth that the narrow mirrors free pays for a rise of 4.0, and the block held every binding row, both targets and peaking (1.514 GHz, 2.76 dB).
+The seventh attempt refined the rise in steps of 0.05.
+Its widest point held 1.560 GHz at 2.97 dB and 3.766 mW, and the rule kept the point with the least peaking within 2 % of it.
+
+The kept point
+--------------
+
+The kept plan has an input mirror of 4:6 in two copies at 2 um and 0.25 um, middle and output mirrors of 2 um fingers at 0.2 um, the load as before (16 fingers at 0.4 um in two copies, its finger width solved), a lowest A_R of 620 Ohm, Rf at 50 A_R and Rg at a rise of 4.05.
+Its figures at every corner and in every wiring case are in the sizing report ("Amplifier sizing on sky130").
+In the study it read 1.533 GHz at ss with low passives at 125 C, 2.87 dB of peaking at ss, -40 C, 28.8 pA/rtHz and 3.734 mW, both at the 105 % crossing.
+
+The 1.65 GHz target is not reached, by about 0.12 GHz.
+The search found more bandwidth only with more peaking (1.635 GHz at 3.63 dB in the sixth attempt) or with more power than the 3.8 mW target allows, because at this reference the bias current at the 105 % crossing runs about 19 % above the one at ff, 125 C and the nominal supply (3.734 against 3.145 mW in the sizing report).
+The bandwidth margin of the kept point is therefore small, and the layout must draw IN, n2, n4 and OUT lean for the row to hold after extraction.
+
+The sizing check is recorded unmet.
+It reads -32.4 % at ff, -40 C for the kept point, and already read -22.1 % at ss, -40 C for the sizes before the study, with 0.3 um mirrors.
+Each diode node of the chain passes on only gm/(gm + gds of the diode + gds of its driver) of its current, and at the lengths that the bandwidth allows the three mirrors lose 20 to 30 % together.
+Three attempts on distinct levers show the trade: the inductor attempt kept 0.3 um mirrors and reached no more than 1.435 GHz, the mirror attempt lifted the bandwidth only by shortening the mirrors, which took the check from -22 to -40 %, and the width attempts moved the check by a few percent against the bandwidth.
+Holding the check needs mirrors at 0.3 um or longer, where no point of the search held the bandwidth row, so the bandwidth row wins (Design study).

@@ -124,16 +124,18 @@ check step_slow_unsettled {list [dict exists $steps rc_10ns unsettled] [dict exi
 
 # picking the worst
 
-check worst_low_first {crossings::worst {a {x 1.0} b {x 2.0}} x low} {a 1.0}
-check worst_low_second {crossings::worst {a {x 2.0} b {x 1.0}} x low} {b 1.0}
-check worst_high_first {crossings::worst {a {x 2.0} b {x 1.0}} x high} {a 2.0}
-check worst_high_second {crossings::worst {a {x 1.0} b {x 2.0}} x high} {b 2.0}
-check worst_unsettled {crossings::worst {a {x 2.0} b {x Inf}} x high} {b Inf}
-refuses worst_missing {crossings::worst {a {x 1.0} b {y 2.0}} x low} "crossings: b has no x"
-refuses worst_garbled {crossings::worst {a {x 1.0} b {x 2..0}} x low} "crossings: x of b is not a number*"
-refuses worst_empty {crossings::worst {} x low} "crossings: no results*"
-refuses worst_garbled_set {crossings::worst "a \{x" x low} "crossings: no results*"
-refuses worst_sense {crossings::worst {a {x 1.0}} x middle} "crossings: worse must be high or low*"
+check worst_low_first {tia::worst {a {x 1.0} b {x 2.0}} x low} {a 1.0}
+check worst_low_second {tia::worst {a {x 2.0} b {x 1.0}} x low} {b 1.0}
+check worst_high_first {tia::worst {a {x 2.0} b {x 1.0}} x high} {a 2.0}
+check worst_high_second {tia::worst {a {x 1.0} b {x 2.0}} x high} {b 2.0}
+check worst_unsettled {tia::worst {a {x 2.0} b {x Inf}} x high} {b Inf}
+refuses worst_missing {tia::worst {a {x 1.0} b {y 2.0}} x low} "tia: b has no x"
+refuses worst_garbled {tia::worst {a {x 1.0} b {x 2..0}} x low} "tia: x of b is not a number*"
+refuses worst_nan {tia::worst {a {x 1.0} b {x -NAN}} x low} "tia: x of b is not a number*"
+refuses worst_nan_high {tia::worst {a {x NaN} b {x 2.0}} x high} "tia: x of a is not a number*"
+refuses worst_empty {tia::worst {} x low} "tia: no results*"
+refuses worst_garbled_set {tia::worst "a \{x" x low} "tia: no results*"
+refuses worst_sense {tia::worst {a {x 1.0}} x middle} "tia: worse must be high or low*"
 
 set one {zt_dbohm 50 bw_ghz 2 peaking_db 1 in_avg_pa_rthz 20 power_mw 2 settle_ns 1 i_M1 1e-4 gm_M1 1e-3 i_Mb 1e-4}
 set other {zt_dbohm 49 bw_ghz 2.5 peaking_db 0.5 in_avg_pa_rthz 25 power_mw 1.5 settle_ns unsettled i_M1 1e-4 gm_M1 1e-3 i_Mb 1e-4}
@@ -148,8 +150,8 @@ refuses combine_missing_wiring {crossings::combine [dict remove $result routed]}
 check cases_count {llength [crossings::cases]} 39
 check cases_unique {llength [lsort -unique [lmap case [crossings::cases] {dict get $case name}]]} 39
 check locked_count {llength [crossings::locked]} 7
-check limits_bandwidth {dict get [crossings::limits $kit] bandwidth} [list min [expr {$kit eq "sky130" ? 1.5 : 5}] 0]
-check limits_peaking_stretch {dict get [crossings::limits $kit] peaking} {max 3 1}
+check limits_bandwidth {dict get [sizing::limits $kit] bandwidth} [list min [expr {$kit eq "sky130" ? 1.5 : 5}] 0]
+check limits_peaking_stretch {dict get [sizing::limits $kit] peaking} {max 3 1}
 set garbled_limits [file join $runs limits]
 file mkdir [file join $garbled_limits signoff]
 set saved_root $root
@@ -157,8 +159,8 @@ set root $garbled_limits
 set channel [open [file join $root signoff tia_$kit.limits.toml] w]
 puts $channel "\[\[spec\]\]\nname = \"bandwidth\"\nmin = 1.5x"
 close $channel
-refuses limits_garbled {crossings::limits $kit} "crossings: the min of bandwidth is not a number*"
-refuses limits_missing {crossings::limits nokit} "crossings: no limits file*"
+refuses limits_garbled {sizing::limits $kit} "sizing: the min of bandwidth is not a number*"
+refuses limits_missing {sizing::limits nokit} "sizing: no limits file*"
 set root $saved_root
 
 # the gate's extracted capacitance
@@ -172,12 +174,12 @@ C2 w g 2.0f
 C3 VDD D 9.0f
 C4 g SUB 0.25f
 .ends"
-check gate_sum {format %.3g [crossings::gate_capacitance $extracted inductor_x]} 3.75e-15
-check gate_pico {format %.3g [crossings::gate_capacitance [string map {"1.0f" "0.001p"} $extracted] inductor_x]} 3.75e-15
-refuses gate_garbled {crossings::gate_capacitance [string map {"0.5f" "0.5q"} $extracted] inductor_x} "crossings: garbled capacitance*"
-refuses gate_no_pmos {crossings::gate_capacitance [string map {pfet nfet} $extracted] inductor_x} "crossings: the extracted inductor_x has no PMOS gate"
-refuses gate_no_cell {crossings::gate_capacitance $extracted inductor_y} "crossings: the extracted inductor_y has no PMOS gate"
-refuses gate_two_nets {crossings::gate_capacitance [string map {"X1 D g" "X1 D h"} $extracted] inductor_x} "crossings: the PMOS gates of inductor_x sit on two nets*"
+check gate_sum {format %.3g [tia::gate_capacitance $extracted inductor_x]} 3.75e-15
+check gate_pico {format %.3g [tia::gate_capacitance [string map {"1.0f" "0.001p"} $extracted] inductor_x]} 3.75e-15
+refuses gate_garbled {tia::gate_capacitance [string map {"0.5f" "0.5q"} $extracted] inductor_x} "tia: garbled capacitance*"
+refuses gate_no_pmos {tia::gate_capacitance [string map {pfet nfet} $extracted] inductor_x} "tia: the extracted inductor_x has no PMOS gate"
+refuses gate_no_cell {tia::gate_capacitance $extracted inductor_y} "tia: the extracted inductor_y has no PMOS gate"
+refuses gate_two_nets {tia::gate_capacitance [string map {"X1 D g" "X1 D h"} $extracted] inductor_x} "tia: the PMOS gates of inductor_x sit on two nets*"
 
 # The hand calculation of Mr and Rb held to a simulation at ss, -40 C: Ib
 # there over Ib at tt, by hand and from two operating points

@@ -6,6 +6,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root blocks tia size.tcl]
 source [file join $root blocks tia build.tcl]
 source [file join $root tests harness.tcl]
+set study_library_only 1
+source [file join $root blocks tia study.tcl]
 
 set kit $env(KIT)
 set outfile $env(TEST_RESULT)
@@ -97,6 +99,106 @@ refuses derive_unbiased {sizing::derive $sizes [ngspice::figures [regsub -line {
     "sizing: gm_M7 is 0.0, the block is not biased"
 refuses derive_error_line {ngspice::figures "i_M1 = 1e-4\nError: argument out of range for divide"} "ngspice: the run failed*"
 
+# four wiring cases: the worst of each figure and its case, in either order
+
+# A four-case run as printed: the op figures above, and per case the ac
+# figures at 0 and 100 uA and the noise
+proc four_cases {printed bandwidths peaks noises} {
+    set text $printed
+    foreach {bw_0 bw_100} $bandwidths {peak_0 peak_100} $peaks noise $noises {
+        append text "zt_dbohm = 57\nbw_ghz = $bw_0\npeaking_db = $peak_0\nzt_dbohm = 55\nbw_ghz = $bw_100\npeaking_db = $peak_100\nin_avg_pa_rthz = $noise\n"
+    }
+    return "${text}power_mw = 3.1\n"
+}
+set one [sizing::wiring_figures $sizes [ngspice::figures [four_cases $printed {1.6 1.9 1.5 1.8 1.7 2.0 1.65 1.95} {1 2 1 3.5 1 2 1 2} {26 25 27 25.5}]]]
+check wiring_lowest_bandwidth {list [dict get $one bw_ghz] [dict get $one bw_ghz_wiring]} {1.5 bare}
+check wiring_highest_peaking {list [dict get $one peaking_db] [dict get $one peaking_db_wiring]} {3.5 bare}
+check wiring_highest_noise {list [dict get $one in_avg_pa_rthz] [dict get $one in_avg_pa_rthz_wiring]} {27.0 routed}
+check wiring_levels {list [dict get $one wiring full bw_ghz_0] [dict get $one wiring full bw_ghz_100] [dict get $one wiring full bw_ghz]} {1.6 1.9 1.6}
+set other [sizing::wiring_figures $sizes [ngspice::figures [four_cases $printed {1.6 1.9 1.7 1.8 1.7 2.0 1.45 1.95} {1 2 1 2 4 1 1 2} {27 25 26 25.5}]]]
+check wiring_lowest_bandwidth_last {list [dict get $other bw_ghz] [dict get $other bw_ghz_wiring]} {1.45 gates}
+check wiring_highest_peaking_at_zero {list [dict get $other peaking_db] [dict get $other peaking_db_wiring]} {4.0 routed}
+check wiring_highest_noise_first {dict get $other in_avg_pa_rthz_wiring} full
+refuses wiring_missing_case {sizing::wiring_figures $sizes [ngspice::figures [four_cases $printed {1.6 1.9 1.5 1.8 1.7 2.0} {1 2 1 3 1 2} {26 25 27}]]} \
+    "sizing: the run printed 6 values of zt_dbohm, not 8"
+refuses wiring_not_a_number {sizing::wiring_figures $sizes [ngspice::figures [four_cases $printed {1.6 1.9 1.5 1.8 1.7 2.0 1.65 1.95} {1 2 1 3 1 2 1 2} {26 -NAN 27 25.5}]]} \
+    "ngspice: figure in_avg_pa_rthz is not a number*"
+refuses wiring_garbled_figures {sizing::wiring_figures $sizes {zt_dbohm {1 2}}} "sizing: the run printed 2 values of zt_dbohm, not 8"
+check wiring_alters_bare {lsort -unique [lmap line [tia::wiring_alters $schematic [tia::wiring_case bare]] {lindex $line end}]} 0
+check wiring_alters_routed {lmap line [tia::wiring_alters $schematic [tia::wiring_case routed 2e-15]] {
+    expr {[string match "alter Cwire_load*" $line] ? [lindex $line end] : [continue]}}} \
+    [lrepeat [expr {[dict exists $sizes load copies] ? [dict get $sizes load copies] : 1}] 2e-15]
+check wiring_alters_name_every_capacitor {lsort [lmap line [tia::wiring_alters $schematic [tia::wiring_case full]] {lindex $line 1}]} \
+    [lsort [lmap line [tia::front $schematic 1] {expr {[string match Cwire_* $line] ? [lindex $line 0] : [continue]}}]]
+check case_of_locked {sizing::case_of $kit ss_hot} {ss high 125 1}
+check case_of_screen {sizing::case_of $kit ff_low_hot_105} {ff low 125 1.05}
+refuses case_of_unknown {sizing::case_of $kit tt_warm} "sizing: unknown corner 'tt_warm'"
+
+# verdict: rows, targets and the check from made-up corner figures
+proc made_up {bandwidth power deviation {peaking 2}} {
+    set corners {}
+    foreach corner [concat [dict keys $sizing::corners] [dict keys [dict get $sizing::screens $::kit]]] {
+        set product 800.0
+        set zt [expr {20 * log10($product * ($corner eq "ss_cold" ? 1 + $deviation : 0.95))}]
+        dict set corners $corner [dict create zt_dbohm 55 bw_ghz [expr {$corner eq "ss_hot" ? $bandwidth : $bandwidth + 1.0}] bw_ghz_wiring routed \
+            peaking_db $peaking peaking_db_wiring gates in_avg_pa_rthz 26 in_avg_pa_rthz_wiring full \
+            power_mw [expr {$corner eq "ff_low_hot_105" ? $power : 2.5}] product $product wiring [dict create bare [dict create zt_dbohm_0 $zt]]]
+    }
+    return [dict create gate 2e-15 corners $corners]
+}
+set row_limit [lindex [dict get [sizing::limits $kit] bandwidth] 1]
+set power_target [dict get $sizing::targets $kit power]
+set held [sizing::assess $kit [made_up $row_limit $power_target -0.199]]
+check assess_held {list [dict get $held binding] [dict get $held targets] [dict get $held check met] [dict get $held peaking met]} {1 1 1 1}
+check assess_bandwidth_corner {list [dict get $held bandwidth corner] [dict get $held bandwidth wiring]} {ss_hot routed}
+check assess_check_corner {dict get $held check corner} ss_cold
+set short [sizing::assess $kit [made_up [expr {$row_limit - 0.001}] $power_target -0.199]]
+check assess_bandwidth_past_row {list [dict get $short bandwidth met] [dict get $short binding] [dict get $short rows_met]} {0 0 3}
+set hungry [sizing::assess $kit [made_up $row_limit [expr {$power_target + 0.001}] -0.199]]
+check assess_power_past_target {list [dict get $hungry power met] [dict get $hungry targets] [dict get $hungry power corner]} {1 0 ff_low_hot_105}
+check assess_check_past_limit {dict get [sizing::assess $kit [made_up $row_limit $power_target -0.201]] check met} 0
+check assess_check_past_limit_high {dict get [sizing::assess $kit [made_up $row_limit $power_target 0.201]] check met} 0
+check assess_peaking_past_limit {dict get [sizing::assess $kit [made_up $row_limit $power_target 0 3.01]] peaking met} 0
+refuses assess_missing_corner {sizing::assess $kit [dict create corners [dict remove [dict get [made_up 2 2 0] corners] tt_cold]]} \
+    "sizing: no run at tt_cold for the sizing check"
+
+# the study's grids
+set grid_plan [dict create target {gain 700 rise 6} sizes {middle {l 0.3} output {l 0.3}}]
+dict set study::attempts nokit probe grid {{{{target rise}} {-1 +0 x2}} {{{sizes middle l} {sizes output l}} {{0.2 0.25} {0.3 0.3}}}}
+set grid_points [study::points nokit probe $grid_plan]
+check study_grid_count {dict size $grid_points} 6
+check study_grid_relative {lmap changes [dict values $grid_points] {lindex $changes 0 1}} {5 5 6 6 12 12}
+check study_grid_together {dict get $grid_points target.rise=5,sizes.middle.l=0.2,sizes.output.l=0.25} \
+    {{{target rise} 5} {{sizes middle l} 0.2} {{sizes output l} 0.25}}
+check study_apply {dict get [study::apply $grid_plan {{{sizes middle l} 0.2}}] sizes middle l} 0.2
+dict set study::attempts nokit short grid {{{{sizes middle l} {sizes output l}} {0.2}}}
+refuses study_grid_short_value {study::points nokit short $grid_plan} "study: the value '0.2' of short does not match*"
+dict set study::attempts nokit unknown grid {{{{sizes input l}} {0.2}}}
+refuses study_grid_unknown_path {study::points nokit unknown $grid_plan} "study: the plan has no sizes.input.l"
+refuses study_apply_unknown_path {study::apply $grid_plan {{{target vout} 0.6}}} "study: the plan has no target.vout"
+
+# picking a point: binding rows first, then targets, check and peaking, then
+# bandwidth, and the least peaking within 2 % of the best bandwidth
+proc verdict {rows targets check peaking bandwidth peak} {
+    return [dict create rows_met $rows binding [expr {$rows == 4}] targets $targets check [dict create met $check] \
+        peaking [dict create met [expr {$peak <= 3}] value $peak] bandwidth [dict create value $bandwidth]]
+}
+check pick_binding_first {sizing::pick [dict create a [verdict 3 1 1 1 1.9 1] b [verdict 4 1 1 1 1.5 1]]} b
+check pick_binding_first_reversed {sizing::pick [dict create b [verdict 4 1 1 1 1.5 1] a [verdict 3 1 1 1 1.9 1]]} b
+check pick_more_rows {sizing::pick [dict create a [verdict 2 0 0 0 1.9 1] b [verdict 3 0 0 0 1.4 1]]} b
+check pick_check_before_bandwidth {sizing::pick [dict create a [verdict 4 1 0 1 1.7 1] b [verdict 4 1 1 1 1.55 1]]} b
+check pick_targets_before_check {sizing::pick [dict create a [verdict 4 0 1 1 1.7 1] b [verdict 4 1 0 1 1.55 1]]} b
+check pick_widest {sizing::pick [dict create a [verdict 4 1 1 1 1.6 1] b [verdict 4 1 1 1 1.7 2]]} b
+check pick_widest_reversed {sizing::pick [dict create b [verdict 4 1 1 1 1.7 2] a [verdict 4 1 1 1 1.6 1]]} b
+check pick_least_peaking_near {sizing::pick [dict create a [verdict 4 1 1 1 1.7 2.5] b [verdict 4 1 1 1 1.67 1]]} b
+check pick_least_peaking_near_reversed {sizing::pick [dict create b [verdict 4 1 1 1 1.67 1] a [verdict 4 1 1 1 1.7 2.5]]} b
+check pick_not_near {sizing::pick [dict create a [verdict 4 1 1 1 1.7 2.5] b [verdict 4 1 1 1 1.66 1]]} a
+check pick_least_peaking_unheld {sizing::pick [dict create a [verdict 4 1 1 0 1.7 5.5] b [verdict 4 1 1 0 1.51 5.1]]} b
+check pick_least_peaking_unheld_reversed {sizing::pick [dict create b [verdict 4 1 1 0 1.51 5.1] a [verdict 4 1 1 0 1.7 5.5]]} b
+check pick_widest_unbound {sizing::pick [dict create a [verdict 3 0 0 0 1.45 5.5] b [verdict 3 0 0 0 1.4 1]]} a
+refuses pick_empty {sizing::pick {}} "sizing: no assessed points*"
+refuses pick_missing_key {sizing::pick [dict create a [dict remove [verdict 4 1 1 1 1.7 1] check]]} "sizing: the verdict of a has no check"
+
 # noise shares: fingers and copies add up, generators inside a device do not count twice
 
 set summary "onoise_total = 2.0e-4
@@ -176,9 +278,35 @@ set zt_hand [expr {$product * (1 - 1 / ($K * $gm1 * $rf)) / (1 + ($product + 1 /
 check zt_expression {agrees $measured $zt_hand 0.25} 1
 check zt_expression_doubled_fails {agrees $measured [expr {2 * $zt_hand}] 0.25} 0
 
-# the sizing check at tt, on the signoff ac bench
-set ac [ngspice::run $kit [file join $runs ac] [tia::ac_bench $kit $schematic] [list [file join $runs tt tia.spice]]]
-check sizing_check_tt {string is double [sizing::check [sizing::ohm [lindex [dict get $ac zt_dbohm] 0]] [dict get $tt product]]} 1
+# the sizing check at the seven locked corners, on the signoff ac bench
+set checks {}
+dict for {corner setting} $sizing::corners {
+    lassign $setting process temp
+    set op [sizing::run $kit $schematic $sizes $corner [file join $runs check] 0]
+    set ac [ngspice::run $kit [file join $runs check ac_$corner] [tia::ac_bench $kit $schematic] \
+        [list [file join $runs check tia.spice]] $temp $process]
+    set measured [sizing::ohm [lindex [dict get $ac zt_dbohm] 0]]
+    dict set checks $corner [dict create measured $measured product [dict get $op product] \
+        deviation [expr {abs($measured / [dict get $op product] - 1)}]]
+}
+check sizing_check_corners {
+    lassign [tia::worst $checks deviation high] corner deviation
+    if {[catch {sizing::check [dict get $checks $corner measured] [dict get $checks $corner product]} message]} {
+        error "$corner: $message"
+    }
+    return held
+} held
+
+# The four wiring cases of one run, set by alter, against separate benches
+# written for two of the cases
+set four [sizing::wiring_run $kit $schematic $sizes tt 2e-15 [file join $runs four]]
+foreach wiring {routed gates} {
+    set deck [tia::deck "* $wiring wiring alone" [tia::front $schematic [tia::wiring_case $wiring 2e-15]] [tia::ac_figures ""]]
+    set alone [ngspice::run $kit [file join $runs four_$wiring] $deck [list [file join $runs four tia.spice]]]
+    check wiring_run_${wiring}_bandwidth {agrees [dict get $four wiring $wiring bw_ghz_0] [lindex [dict get $alone bw_ghz] 0] 0.002} 1
+    check wiring_run_${wiring}_peaking {expr {abs([dict get $four wiring $wiring peaking_db_0] - [lindex [dict get $alone peaking_db] 0]) < 0.01}} 1
+}
+check wiring_run_cases_differ {expr {[dict get $four wiring full bw_ghz_0] != [dict get $four wiring bare bw_ghz_0]}} 1
 
 # The solver reaches the same sizes from two starts. To keep the run short it
 # works at tt alone, towards the A_R and output level of the committed sizes there.

@@ -81,6 +81,26 @@ proc tia::front {schematic {wiring 0} {dut dut}} {
     return $lines
 }
 
+# Control lines that set the capacitors of a bench written with the full
+# allowance (tia::front with wiring 1) to another wiring case, so that one run
+# can go through all four
+proc tia::wiring_alters {schematic wiring} {
+    variable allowance
+    set routed [dict get $wiring routed]
+    set other [dict get $allowance other]
+    set lines [list "alter Cwire_in = [expr {$routed ? [dict get $allowance in] : 0}]" \
+        "alter Cwire_out = [expr {$routed ? $other : 0}]"]
+    foreach net [inner_nets $schematic] {
+        lappend lines "alter Cwire_[string tolower $net] = [expr {$routed ? $other : 0}]"
+    }
+    dict for {instance cell} [dict get $schematic cells] {
+        if {[string match inductor_* [dict get $cell name]]} {
+            lappend lines "alter Cwire_$instance = [format %g [dict get $wiring gate]]"
+        }
+    }
+    return $lines
+}
+
 # The gain figures of one ac sweep: transimpedance at 10 MHz, the first fall
 # through 3 dB below it, and the highest gain over it
 proc tia::ac_figures {suffix} {
@@ -291,4 +311,107 @@ proc tia::fingers {schematic} {
     }
     dict set counts M7 $load
     return $counts
+}
+
+# The worst of a set of results: results is a dict of case and figures, and
+# better is high or low. Returns {case value}. A case without the figure or
+# with one that is no number (NaN included) fails, and so does an empty set.
+proc tia::worst {results figure worse} {
+    if {$worse ni {high low}} {
+        error "tia: worse must be high or low, got '$worse'"
+    }
+    if {[catch {dict size $results}] || [dict size $results] == 0} {
+        error "tia: no results to pick the worst $figure from"
+    }
+    set found {}
+    dict for {case figures} $results {
+        if {[catch {dict get $figures $figure} value]} {
+            error "tia: $case has no $figure"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "tia: $figure of $case is not a number: '$value'"
+        }
+        if {$found eq "" || ($worse eq "high" ? $value > [lindex $found 1] : $value < [lindex $found 1])} {
+            set found [list $case $value]
+        }
+    }
+    return $found
+}
+
+# The extracted capacitance on the gate of the load cell drawn alone, in F:
+# every capacitor of the cell's extracted netlist with one end on the net
+# that the gates of its PMOS devices share
+proc tia::gate_capacitance {text cell} {
+    set inside 0
+    set gate ""
+    set total 0.0
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        if {[regexp "^\\.subckt $cell\\M" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [string match .ends* $line]} {
+            break
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    foreach line $lines {
+        if {[regexp {^X\S+ \S+ (\S+) \S+ \S+ (\S+)} $line -> net model] && [regexp {pfet|pmos} $model]} {
+            if {$gate ne "" && $net ne $gate} {
+                error "tia: the PMOS gates of $cell sit on two nets, $gate and $net"
+            }
+            set gate $net
+        }
+    }
+    if {$gate eq ""} {
+        error "tia: the extracted $cell has no PMOS gate"
+    }
+    foreach line $lines {
+        if {![regexp {^C\S+ (\S+) (\S+) (\S+)$} $line -> a b value]} {
+            continue
+        }
+        if {$a ne $gate && $b ne $gate} {
+            continue
+        }
+        if {![regexp {^([0-9.eE+-]+)([fp]?)$} $value -> number unit] || ![string is double -strict $number]} {
+            error "tia: garbled capacitance '$line'"
+        }
+        set total [expr {$total + $number * ($unit eq "f" ? 1e-15 : $unit eq "p" ? 1e-12 : 1.0)}]
+    }
+    return $total
+}
+
+# Extract the load cell of a schematic alone in Magic and return its gate capacitance
+proc tia::extract_gate {schematic folder} {
+    set cell ""
+    dict for {instance entry} [dict get $schematic cells] {
+        if {[string match inductor_* [dict get $entry name]]} {
+            set cell [dict get $entry name]
+        }
+    }
+    if {$cell eq ""} {
+        error "tia: the schematic has no load cell"
+    }
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    load $cell
+    select top cell
+    extract style ngspice()
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o $cell.spice
+    cd $here
+    set path [file join $folder $cell.spice]
+    if {![file readable $path]} {
+        error "tia: the extraction of $cell wrote no netlist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [tia::gate_capacitance $text $cell]
 }

@@ -81,137 +81,7 @@ proc crossings::label {case} {
         [expr {100.0 * [dict get $case supply]}]]
 }
 
-# The worst of a set of results: results is a dict of case and figures, and
-# better is high or low. Returns {case value}. A case without the figure or
-# with one that is no number fails, and so does an empty set.
-proc crossings::worst {results figure worse} {
-    if {$worse ni {high low}} {
-        error "crossings: worse must be high or low, got '$worse'"
-    }
-    if {[catch {dict size $results}] || [dict size $results] == 0} {
-        error "crossings: no results to pick the worst $figure from"
-    }
-    set found {}
-    dict for {case figures} $results {
-        if {[catch {dict get $figures $figure} value]} {
-            error "crossings: $case has no $figure"
-        }
-        if {![string is double -strict $value]} {
-            error "crossings: $figure of $case is not a number: '$value'"
-        }
-        if {$found eq "" || ($worse eq "high" ? $value > [lindex $found 1] : $value < [lindex $found 1])} {
-            set found [list $case $value]
-        }
-    }
-    return $found
-}
-
-# The limits of the rows from the specification's limits file
-proc crossings::limits {kit} {
-    global root
-    set path [file join $root signoff tia_$kit.limits.toml]
-    if {![file readable $path]} {
-        error "crossings: no limits file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set limits {}
-    foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
-        if {![regexp -line {^name = "([a-z_]+)"} $block -> name]} {
-            error "crossings: a spec without a name in $path"
-        }
-        foreach side {min max} {
-            if {[regexp -line "^$side = (\\S+)" $block -> value]} {
-                if {![string is double -strict $value]} {
-                    error "crossings: the $side of $name is not a number: '$value'"
-                }
-                dict set limits $name [list $side $value [regexp -line {^stretch = true} $block]]
-            }
-        }
-    }
-    return $limits
-}
-
 # the runs
-
-# The extracted capacitance on the gate of the load cell drawn alone, in F:
-# every capacitor of the cell's extracted netlist with one end on the net
-# that the gates of its PMOS devices share
-proc crossings::gate_capacitance {text cell} {
-    set inside 0
-    set gate ""
-    set total 0.0
-    set lines {}
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        if {[regexp "^\\.subckt $cell\\M" $line]} {
-            set inside 1
-            continue
-        }
-        if {$inside && [string match .ends* $line]} {
-            break
-        }
-        if {$inside} {
-            lappend lines $line
-        }
-    }
-    foreach line $lines {
-        if {[regexp {^X\S+ \S+ (\S+) \S+ \S+ (\S+)} $line -> net model] && [regexp {pfet|pmos} $model]} {
-            if {$gate ne "" && $net ne $gate} {
-                error "crossings: the PMOS gates of $cell sit on two nets, $gate and $net"
-            }
-            set gate $net
-        }
-    }
-    if {$gate eq ""} {
-        error "crossings: the extracted $cell has no PMOS gate"
-    }
-    foreach line $lines {
-        if {![regexp {^C\S+ (\S+) (\S+) (\S+)$} $line -> a b value]} {
-            continue
-        }
-        if {$a ne $gate && $b ne $gate} {
-            continue
-        }
-        if {![regexp {^([0-9.eE+-]+)([fp]?)$} $value -> number unit] || ![string is double -strict $number]} {
-            error "crossings: garbled capacitance '$line'"
-        }
-        set total [expr {$total + $number * ($unit eq "f" ? 1e-15 : $unit eq "p" ? 1e-12 : 1.0)}]
-    }
-    return $total
-}
-
-# Extract the load cell of a schematic alone in Magic and return its gate capacitance
-proc crossings::extract_gate {schematic folder} {
-    set cell ""
-    dict for {instance entry} [dict get $schematic cells] {
-        if {[string match inductor_* [dict get $entry name]]} {
-            set cell [dict get $entry name]
-        }
-    }
-    if {$cell eq ""} {
-        error "crossings: the schematic has no load cell"
-    }
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    load $cell
-    select top cell
-    extract style ngspice()
-    extract all
-    ext2spice lvs
-    ext2spice cthresh 0
-    ext2spice -o $cell.spice
-    cd $here
-    set path [file join $folder $cell.spice]
-    if {![file readable $path]} {
-        error "crossings: the extraction of $cell wrote no netlist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [gate_capacitance $text $cell]
-}
 
 # One bench run at a case, with its figures
 proc crossings::bench {kit folder deck netlist case} {
@@ -292,7 +162,7 @@ proc crossings::run {kit shard count} {
         set netlist [file join $folder tia_$shard.spice]
         ngspice::write $netlist "* crossings netlist of $design ($file)\n[dict get $schematic spice]"
         ngspice::write [file join $folder sizes_$shard.tcl] "$sizes\n"
-        set gate [extract_gate $schematic [file join $folder gate_$shard]]
+        set gate [tia::extract_gate $schematic [file join $folder gate_$shard]]
         set index 0
         foreach case $cases {
             if {$index % $count == $shard - 1} {
@@ -339,7 +209,7 @@ proc crossings::combine {result} {
     }
     set combined {}
     foreach {figure row worse} $rows {
-        lassign [worst $runs $figure $worse] wiring value
+        lassign [tia::worst $runs $figure $worse] wiring value
         dict set combined $figure $value
         dict set combined ${figure}_wiring $wiring
     }
@@ -383,7 +253,7 @@ proc crossings::report {kit} {
     global root
     variable designs
     variable rows
-    set limits [limits $kit]
+    set limits [sizing::limits $kit]
     set title "Crossings of the amplifier on $kit"
     set lines [list ".. Generated by blocks/tia/crossings.tcl (make KIT=$kit crossings); do not edit" "" \
         $title [string repeat = [string length $title]] "" \
@@ -441,13 +311,13 @@ proc crossings::report {kit} {
                 }
             }
             if {[dict size $combined]} {
-                dict set worst $design $figure [worst $combined $figure $worse]
+                dict set worst $design $figure [tia::worst $combined $figure $worse]
             }
         }
         foreach figure {i_M1 gm_M1} {
             if {[dict size $combined]} {
-                dict set worst $design $figure [worst $combined $figure low]
-                dict set worst $design ${figure}_high [worst $combined $figure high]
+                dict set worst $design $figure [tia::worst $combined $figure low]
+                dict set worst $design ${figure}_high [tia::worst $combined $figure high]
             }
         }
         lappend lines "Rows missed at a crossing, and cases that failed:" ""
@@ -559,10 +429,10 @@ proc crossings::study {kit} {
             set outcome [powerup $kit $schematic $netlist $case [file join $folder $reference powerup [dict get $case name]]]
             lappend powerups [expr {[lindex $outcome 0] eq "passed" ? "[dict get $case name] passed" : "[dict get $case name] failed ([lindex $outcome 1])"}]
         }
-        lassign [worst $results power_mw high] power_case power
-        lassign [worst $results gm_M1 low] gm_case gm
-        lassign [worst $results i_Mb low] low_case ib_low
-        lassign [worst $results i_Mb high] high_case ib_high
+        lassign [tia::worst $results power_mw high] power_case power
+        lassign [tia::worst $results gm_M1 low] gm_case gm
+        lassign [tia::worst $results i_Mb low] low_case ib_low
+        lassign [tia::worst $results i_Mb high] high_case ib_high
         set levels [join [lmap net {nb nx ny} {expr {[dict exists $results tt v_$net] ? [format "%s %.3f V" $net [dict get $results tt v_$net]] : [continue]}}] {, }]
         set heading "Reference $reference"
         lappend lines $heading [string repeat - [string length $heading]] "" \

@@ -15,6 +15,21 @@ namespace eval sizing {
         ss_cold {ss -40} ss_hot {ss 125} ff_cold {ff -40} ff_hot {ff 125}
     }
 
+    # Crossings that screen every point beside the locked corners, the worst
+    # of the architecture's for bandwidth and for power: device corner,
+    # passives, temperature and supply factor
+    variable screens {
+        sky130 {ss_low_hot {ss low 125 1} ff_low_hot_105 {ff low 125 1.05}}
+        sg13g2 {ss_low_cold {ss low -40 1} ff_low_hot_105 {ff low 125 1.05}}
+    }
+    variable wirings {full bare routed gates}
+
+    # design targets of the schematic, inside the rows for layout and mismatch
+    variable targets {
+        sky130 {bandwidth 1.65 input_noise 34 power 3.8}
+        sg13g2 {bandwidth 5.5 input_noise 34 power 2.85}
+    }
+
     # Each plan fixes the mirrors, the lengths, the resistor widths and the
     # parts of each reference that was worked for the kit (the study of
     # doc/bias_reference.rst runs them all); kept names the one the
@@ -22,15 +37,16 @@ namespace eval sizing {
     # the output level at ss, -40 C (the headroom of M6) and the reference's
     # strip, with the kept reference, either for the lowest A_R over the
     # corners (target gain) or for M1's current at tt (target i1), and sets
-    # Rf and Rg from A_R and gm7 at tt.
+    # Rf and Rg from A_R and gm7 at tt. The SKY130 plan is the one that its
+    # design study kept.
     variable plans {
         sky130 {
             sizes {
-                input     {type n w 3 l 0.3 ratio 4:8 dummies 1 copies 2}
-                middle    {type p w 4 l 0.3 ratio 8:8 dummies 1 copies 2}
-                output    {type n w 4 l 0.3 ratio 6:6 dummies 1}
-                load      {type p w 2.65 l 0.4 fingers 16 rg 2500 rg_w 1.41 copies 2}
-                feedback  {w 0.35 value 35000}
+                input     {type n w 2 l 0.25 ratio 4:6 dummies 1 copies 2}
+                middle    {type p w 2 l 0.2 ratio 8:8 dummies 1 copies 2}
+                output    {type n w 2 l 0.2 ratio 6:6 dummies 1}
+                load      {type p w 1.91 l 0.4 fingers 16 rg 1914 rg_w 1.41 copies 2}
+                feedback  {w 0.35 value 35440}
             }
             references {
                 mirror_rb {
@@ -55,8 +71,8 @@ namespace eval sizing {
                 }
             }
             kept mirror_rb
-            start {load_w 2.65 reference 7500}
-            target {gain 705 vout 0.58 rf_ratio 50 rise 6}
+            start {load_w 1.91 reference 8315}
+            target {gain 620 vout 0.58 rf_ratio 50 rise 4.05}
         }
         sg13g2 {
             sizes {
@@ -174,11 +190,25 @@ proc sizing::op_lines {kit schematic sizes} {
     return $lines
 }
 
+# The device corner, passive corner, temperature and supply factor of a
+# locked corner or of a screening crossing
+proc sizing::case_of {kit name} {
+    variable corners
+    variable screens
+    if {[dict exists $corners $name]} {
+        lassign [dict get $corners $name] process temp
+        return [list $process [dict get $ngspice::paired $process] $temp 1]
+    }
+    if {[dict exists $screens $kit $name]} {
+        return [dict get $screens $kit $name]
+    }
+    error "sizing: unknown corner '$name'"
+}
+
 # One run at a corner: the operating point, and with full set the gain,
 # bandwidth, noise and power with the wiring allowance in place
 proc sizing::run {kit schematic sizes corner folder {full 1}} {
-    variable corners
-    lassign [dict get $corners $corner] process temp
+    lassign [case_of $kit $corner] process passive temp supply
     set lines [tia::front $schematic 1]
     set control [list op {*}[op_lines $kit $schematic $sizes]]
     if {$full} {
@@ -191,8 +221,83 @@ proc sizing::run {kit schematic sizes corner folder {full 1}} {
     set netlist [file join $folder tia.spice]
     file mkdir $folder
     ngspice::write $netlist "* sizing netlist\n[dict get $schematic spice]"
-    set figures [ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process]
+    set figures [ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process $passive $supply]
     return [derive $sizes $figures]
+}
+
+# One run at a corner through the four wiring cases: the operating point and
+# power once, and per wiring case the transimpedance, bandwidth and peaking
+# at 0 and 100 uA into IN and the noise. gate is the capacitance that
+# extraction gives the gate of the load cell alone. The figures of the case
+# are the worst of the four: the lowest transimpedance and bandwidth, and
+# the highest peaking and noise, each with its wiring case.
+proc sizing::wiring_run {kit schematic sizes corner gate folder} {
+    variable wirings
+    lassign [case_of $kit $corner] process passive temp supply
+    lassign [tia::body_noise [tia::strips $schematic xdut]] noise_lines noise_control
+    set control [list op {*}[op_lines $kit $schematic $sizes] {*}$noise_control]
+    foreach wiring $wirings {
+        lappend control {*}[tia::wiring_alters $schematic [tia::wiring_case $wiring $gate]] \
+            {*}[tia::ac_figures ""] "alter Iph dc = 100e-6" {*}[tia::ac_figures _dc] "alter Iph dc = 0" \
+            {*}[tia::noise_average Iph]
+    }
+    lappend control "alter Iph dc = 50e-6" op {*}[tia::power_figure]
+    set deck [tia::deck "* sizing run of the amplifier at $corner in four wiring cases" \
+        [concat [tia::front $schematic 1] $noise_lines] $control]
+    set netlist [file join $folder tia.spice]
+    file mkdir $folder
+    ngspice::write $netlist "* sizing netlist\n[dict get $schematic spice]"
+    set raw [ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process $passive $supply]
+    return [wiring_figures $sizes $raw]
+}
+
+# The figures of a four-case run from what it printed, in the order of the wiring cases
+proc sizing::wiring_figures {sizes raw} {
+    variable wirings
+    set count [llength $wirings]
+    foreach {name expected} [list zt_dbohm [expr {2 * $count}] bw_ghz [expr {2 * $count}] peaking_db [expr {2 * $count}] \
+            in_avg_pa_rthz $count power_mw 1] {
+        if {![dict exists $raw $name] || [llength [dict get $raw $name]] != $expected} {
+            error "sizing: the run printed [expr {[dict exists $raw $name] ? [llength [dict get $raw $name]] : 0}] values of $name, not $expected"
+        }
+    }
+    set values [derive $sizes [dict filter $raw script {name list} {expr {$name ni {zt_dbohm bw_ghz peaking_db in_avg_pa_rthz}}}]]
+    set cases {}
+    foreach wiring $wirings index [lsearch -all $wirings *] {
+        set pair [list [expr {2 * $index}] [expr {2 * $index + 1}]]
+        set figures {}
+        foreach name {zt_dbohm bw_ghz peaking_db} {
+            lassign [lmap at $pair {lindex [dict get $raw $name] $at}] at_0 at_100
+            dict set figures ${name}_0 $at_0
+            dict set figures ${name}_100 $at_100
+            dict set figures $name [expr {$name eq "peaking_db" ? max($at_0, $at_100) : min($at_0, $at_100)}]
+        }
+        dict set figures in_avg_pa_rthz [lindex [dict get $raw in_avg_pa_rthz] $index]
+        dict set cases $wiring $figures
+    }
+    dict set values wiring $cases
+    foreach {name worse} {zt_dbohm low bw_ghz low peaking_db high in_avg_pa_rthz high} {
+        lassign [tia::worst $cases $name $worse] wiring value
+        dict set values $name $value
+        dict set values ${name}_wiring $wiring
+    }
+    return $values
+}
+
+# The figures of sizes at every corner named, in four wiring cases each.
+# With junctions 0 the devices lose their junction areas, as the primitives
+# wrote them before they had them.
+proc sizing::judge {kit sizes names folder {junctions 1}} {
+    set schematic [tia::schematic $sizes]
+    if {!$junctions} {
+        dict set schematic spice [regsub -all { as=\S+ ad=\S+ ps=\S+ pd=\S+} [dict get $schematic spice] {}]
+    }
+    set gate [tia::extract_gate $schematic [file join $folder gate]]
+    set figures [dict create gate $gate]
+    foreach name $names {
+        dict set figures corners $name [wiring_run $kit $schematic $sizes $name $gate [file join $folder cases]]
+    }
+    return $figures
 }
 
 # Figures that follow from the operating point: A_R, the loop terms of the
@@ -253,6 +358,142 @@ proc sizing::check {measured product {limit 0.20}} {
             $measured [expr {100 * $error}] $product [expr {100 * $limit}]]
     }
     return [format %.4f $error]
+}
+
+# The limits of the rows from the specification's limits file
+proc sizing::limits {kit} {
+    global root
+    set path [file join $root signoff tia_$kit.limits.toml]
+    if {![file readable $path]} {
+        error "sizing: no limits file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set limits {}
+    foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
+        if {![regexp -line {^name = "([a-z_]+)"} $block -> name]} {
+            error "sizing: a spec without a name in $path"
+        }
+        foreach side {min max} {
+            if {[regexp -line "^$side = (\\S+)" $block -> value]} {
+                if {![string is double -strict $value]} {
+                    error "sizing: the $side of $name is not a number: '$value'"
+                }
+                dict set limits $name [list $side $value [regexp -line {^stretch = true} $block]]
+            }
+        }
+    }
+    return $limits
+}
+
+# Every figure of a judged point in every wiring case: one row a corner and
+# wiring case, with the worst case of each figure marked
+proc sizing::case_table {figures} {
+    set rows {}
+    dict for {corner f} [dict get $figures corners] {
+        dict for {wiring w} [dict get $f wiring] {
+            set row [list $corner $wiring]
+            foreach {name format} {zt_dbohm_0 %.2f bw_ghz_0 %.3f bw_ghz_100 %.3f peaking_db_0 %.2f peaking_db_100 %.2f in_avg_pa_rthz %.2f} {
+                set base [regsub {_(0|100)$} $name {}]
+                set cell [format $format [dict get $w $name]]
+                if {[dict get $f ${base}_wiring] eq $wiring && [dict get $w $name] == [dict get $f $base]} {
+                    append cell " *"
+                }
+                lappend row $cell
+            }
+            lappend row [format %.3f [dict get $f power_mw]]
+            lappend rows $row
+        }
+    }
+    return [rst::table {corner wiring "Zt dBOhm" "-3 dB GHz" "at 100 uA" "peaking dB" "at 100 uA" "noise pA/rtHz" "power mW"} $rows]
+}
+
+# verdict
+
+# The verdict on a judged point: the worst corner of each row over every
+# corner run (a wiring case's worst included), against the row's limit and
+# the design target, and the sizing check at the seven locked corners, taken
+# from the mid-band gain with no wiring. The check and peaking are judged
+# separately from the binding rows, so that a search can rank points by
+# binding rows first (noise and power at their design targets), then the
+# check, then peaking, then bandwidth.
+proc sizing::assess {kit figures} {
+    variable corners
+    variable targets
+    set limits [limits $kit]
+    set results [dict get $figures corners]
+    set verdict {}
+    foreach {row figure worse} {transimpedance zt_dbohm low bandwidth bw_ghz low input_noise in_avg_pa_rthz high
+            power power_mw high peaking peaking_db high} {
+        lassign [tia::worst $results $figure $worse] corner value
+        lassign [dict get $limits $row] side limit stretch
+        set entry [dict create corner $corner value $value limit $limit \
+            met [expr {$side eq "min" ? $value >= $limit : $value <= $limit}] stretch $stretch]
+        if {[dict exists $results $corner ${figure}_wiring]} {
+            dict set entry wiring [dict get $results $corner ${figure}_wiring]
+        }
+        if {[dict exists $targets $kit $row]} {
+            set target [dict get $targets $kit $row]
+            dict set entry target $target
+            dict set entry target_met [expr {$side eq "min" ? $value >= $target : $value <= $target}]
+        }
+        dict set verdict $row $entry
+    }
+    set errors {}
+    foreach corner [dict keys $corners] {
+        if {![dict exists $results $corner]} {
+            error "sizing: no run at $corner for the sizing check"
+        }
+        set f [dict get $results $corner]
+        dict set errors $corner [dict create error [expr {[ohm [dict get $f wiring bare zt_dbohm_0]] / [dict get $f product] - 1}]]
+    }
+    set worst_error [lindex [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap corner [dict keys $errors] {
+        list $corner [expr {abs([dict get $errors $corner error])}]}]]] 0]
+    set error [dict get $errors $worst_error error]
+    dict set verdict check [dict create corner $worst_error value $error met [expr {abs($error) <= 0.20}] errors $errors]
+    set rows [lmap row {transimpedance bandwidth input_noise power} {dict get $verdict $row met}]
+    dict set verdict rows_met [tcl::mathop::+ {*}$rows]
+    dict set verdict binding [expr {[dict get $verdict rows_met] == [llength $rows]}]
+    dict set verdict targets [expr {[dict get $verdict input_noise target_met] && [dict get $verdict power target_met]}]
+    return $verdict
+}
+
+# The point kept from assessed points (a dict of name and verdict). Points
+# that hold every binding row come first, and among them those that also
+# hold the noise and power targets, the sizing check and peaking, in that
+# order. Points that miss a binding row are ranked by the count of rows
+# they hold. Within the best class, of the points within 2 % of the best
+# worst-corner bandwidth, the one with the least peaking is kept. Where the
+# best class holds the binding rows but not peaking, bandwidth beyond the
+# row is never bought with peaking, so the least peaking is kept.
+proc sizing::pick {assessed} {
+    if {[catch {dict size $assessed}] || [dict size $assessed] == 0} {
+        error "sizing: no assessed points to pick from"
+    }
+    set classes {}
+    dict for {name verdict} $assessed {
+        foreach key {rows_met binding targets check peaking bandwidth} {
+            if {![dict exists $verdict $key]} {
+                error "sizing: the verdict of $name has no $key"
+            }
+        }
+        set class [list [dict get $verdict rows_met] 0 0 0]
+        if {[dict get $verdict binding]} {
+            set class [list [dict get $verdict rows_met] [dict get $verdict targets] [dict get $verdict check met] [dict get $verdict peaking met]]
+        }
+        dict set classes $name $class
+    }
+    set best [lindex [lsort -decreasing [dict values $classes]] 0]
+    set class_points [dict filter $assessed script {name verdict} {expr {[dict get $classes $name] eq $best}}]
+    set peaks [dict map {name verdict} $class_points {dict create peaking [dict get $verdict peaking value]}]
+    if {[lindex $best 0] == 4 && ![lindex $best end]} {
+        return [lindex [tia::worst $peaks peaking low] 0]
+    }
+    set bandwidths [dict map {name verdict} $class_points {dict create bw [dict get $verdict bandwidth value]}]
+    lassign [tia::worst $bandwidths bw high] top widest
+    set near [dict filter $peaks script {name entry} {expr {[dict get $class_points $name bandwidth value] >= 0.98 * $widest}}]
+    return [lindex [tia::worst $near peaking low] 0]
 }
 
 # solver
@@ -424,52 +665,74 @@ proc sizing::main {kit} {
     global root
     variable plans
     variable corners
+    variable screens
     elan::use_kit $kit
     set plan [dict get $plans $kit]
     set folder [file join $root build $kit sizing]
     set result [solve $kit $plan [dict get $plan start] $folder]
     set sizes [dict get $result sizes]
-    set schematic [tia::schematic $sizes]
-    set band [dict get $elan::kit band]
-    set limits [dict create sky130 {bandwidth 1.5 power 4.0 power_target 3.4} sg13g2 {bandwidth 5.0 power 3.0 power_target 2.6}]
-    set limit [dict get $limits $kit]
-    set bandwidth_target [expr {$kit eq "sg13g2" ? 5.5 : [dict get $limit bandwidth]}]
+    set names [concat [dict keys $corners] [dict keys [dict get $screens $kit]]]
+    set figures [judge $kit $sizes $names [file join $folder design]]
+    set verdict [assess $kit $figures]
 
-    set figures {}
-    foreach corner [dict keys $corners] {
-        dict set figures $corner [run $kit $schematic $sizes $corner [file join $folder design]]
-    }
     set faults {}
     foreach fault {w1_halved w6_third} {
-        set faulty [faulted $sizes $fault]
-        set faulty_schematic [tia::schematic $faulty]
-        foreach corner [dict keys $corners] {
-            dict set faults $fault $corner [run $kit $faulty_schematic $faulty $corner [file join $folder $fault]]
-        }
+        dict set faults $fault [judge $kit [faulted $sizes $fault] [dict keys $corners] [file join $folder $fault]]
     }
     # the design's own cells again, after the faulted ones
     set schematic [tia::schematic $sizes]
+    set settling [settling $kit $schematic $figures [dict keys $corners] [file join $folder step]]
 
     # noise shares at the noisiest corner
-    set noisiest [lindex [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap corner [dict keys $corners] {
-        list $corner [dict get $figures $corner in_avg_pa_rthz]}]]] 0]
+    set noisiest [dict get $verdict input_noise corner]
     set shares [noise_share_run $kit $schematic $sizes $noisiest [file join $folder shares]]
 
     write_sizes $kit $sizes $result
-    write_report $kit $sizes $result $figures $faults $noisiest $shares $limit $bandwidth_target
+    write_report $kit $sizes $result $figures $verdict $faults $settling $noisiest $shares
+}
+
+# The step bench at 0 and 100 uA in the four wiring cases at each corner:
+# the longest settling and its case, or unsettled with the first case that
+# did not settle
+proc sizing::settling {kit schematic figures names folder} {
+    variable wirings
+    set gate [dict get $figures gate]
+    set netlist [file join $folder tia.spice]
+    file mkdir $folder
+    ngspice::write $netlist "* sizing netlist\n[dict get $schematic spice]"
+    set settling {}
+    foreach name $names {
+        lassign [case_of $kit $name] process passive temp supply
+        set runs {}
+        foreach wiring $wirings {
+            foreach level {0 100e-6} {
+                set deck [tia::step_bench $kit $schematic $level [tia::wiring_case $wiring $gate]]
+                set step [ngspice::run $kit [file join $folder $name ${wiring}_$level] $deck [list $netlist] $temp $process $passive $supply]
+                if {[dict exists $step unsettled]} {
+                    set value Inf
+                } elseif {[dict exists $step settle_ns]} {
+                    set value [lindex [dict get $step settle_ns] 0]
+                } else {
+                    error "sizing: the step run at $name ($wiring, $level A) printed no settling"
+                }
+                dict set runs "$wiring [format %g [expr {$level * 1e6}]] uA" [dict create settle_ns $value]
+            }
+        }
+        dict set settling $name [tia::worst $runs settle_ns high]
+    }
+    return $settling
 }
 
 # A noise run at one corner with the per-device summary
 proc sizing::noise_share_run {kit schematic sizes corner folder} {
-    variable corners
-    lassign [dict get $corners $corner] process temp
+    lassign [case_of $kit $corner] process passive temp supply
     lassign [tia::body_noise [tia::strips $schematic xdut]] noise_lines noise_control
     set control [list op {*}$noise_control [lindex [tia::noise_average Iph out 1] 0] "print all" "echo done = 1"]
     set deck [tia::deck "* noise shares of the amplifier at $corner" [concat [tia::front $schematic 1] $noise_lines] $control]
     set netlist [file join $folder tia.spice]
     file mkdir $folder
     ngspice::write $netlist "* sizing netlist\n[dict get $schematic spice]"
-    ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process
+    ngspice::run $kit [file join $folder $corner] $deck [list $netlist] $temp $process $passive $supply
     set channel [open [file join $folder $corner run.out]]
     set text [read $channel]
     close $channel
@@ -486,24 +749,25 @@ proc sizing::write_sizes {kit sizes result} {
     ngspice::write [file join $root blocks tia sizes_$kit.tcl] "[join $lines \n]\n"
 }
 
-proc sizing::write_report {kit sizes result figures faults noisiest shares limit bandwidth_target} {
+proc sizing::write_report {kit sizes result figures verdict faults settling noisiest shares} {
     global root
     variable corners
     set gains [gains $sizes]
     set band [expr {[dict get $elan::kit band] / 1e9}]
-    set worst [dict create zt {} bw {} noise {} power {}]
+    set results [dict get $figures corners]
+    set title "Amplifier sizing on $kit"
     set lines [list ".. Generated by blocks/tia/size.tcl (make KIT=$kit size); do not edit" "" \
-        "Amplifier sizing on $kit" [string repeat = [string length "Amplifier sizing on $kit"]] "" \
+        $title [string repeat = [string length $title]] "" \
         [format "The sizing settled in %d steps. K = %g (input %g, middle %g, output %g), Rf = %d Ohm, Rg = %d Ohm, the reference's strip (%s) is %d Ohm and the load's finger width is %g um." \
             [dict get $result steps] [dict get $gains K] [dict get $gains input] [dict get $gains middle] [dict get $gains output] \
             [dict get $sizes feedback value] [dict get $sizes load rg] [dict get {mirror_rb {Rb under Mr} vgs_r {R of the Vgs/R reference}} [tia::reference_of $sizes]] \
-            [dict get $sizes reference value] [dict get $sizes load w]] \
-        "Every figure below is from the schematic with the 100 fF load, 30 fF of wiring at IN and 10 fF at every other net, including the gate of M7." ""]
+            [dict get $sizes reference value] [dict get $sizes load w]] "" \
+        [format "Every figure below is from the schematic with the junction areas that the primitives write, the 200 fF photodiode and the 100 fF load, in four wiring cases: full (30 fF at IN, 10 fF at OUT, at every inner net and on the gates of M7), bare (none), routed (the routed nets at their allowance and the gates of M7 at %.2f fF, which extraction gives the gate of the load cell drawn alone) and gates (the routed nets bare and the gates at 10 fF). Each corner's figure is the worst of the four cases and of 0 and 100 uA into IN. Besides the seven locked corners, the points are judged at the screening crossings %s." \
+            [expr {[dict get $figures gate] * 1e15}] [join [lmap name [dict keys $results] {expr {[dict exists $corners $name] ? [continue] : "$name ([join [case_of $kit $name] {, }])"}}] { and }]] ""]
 
     lappend lines "Operating point" "---------------" ""
     set rows {}
-    foreach corner [dict keys $corners] {
-        set f [dict get $figures $corner]
+    dict for {corner f} $results {
         lappend rows [list $corner [format %.1f [expr {1e6 * [dict get $f i_M1]}]] [format %.1f [expr {1e6 * [dict get $f i_Mb]}]] \
             [format %+.1f [expr {1e6 * [dict get $f i_rf]}]] [format %.3f [dict get $f ratio_76]] \
             {*}[lmap device {Mb M2 M4 M6} {format %.0f [expr {1000 * [dict get $f headroom_$device]}]}] \
@@ -512,72 +776,92 @@ proc sizing::write_report {kit sizes result figures faults noisiest shares limit
     lappend lines [table {corner "I1 uA" "Ib uA" "Rf uA" I7/I6 "Mb mV" "M2 mV" "M4 mV" "M6 mV" "IN V" "OUT V"} $rows] "" \
         "The Rf current flows from IN to OUT when positive. The millivolt columns are Vds - Vdsat of each device." ""
 
-    lappend lines "Closed-loop gain" "----------------" ""
+    lappend lines "Closed-loop gain and the sizing check" "-------------------------------------" ""
     set rows {}
     foreach corner [dict keys $corners] {
-        set f [dict get $figures $corner]
-        set measured [ohm [dict get $f zt_dbohm]]
+        set f [dict get $results $corner]
+        set measured [ohm [dict get $f wiring bare zt_dbohm_0]]
+        set error [dict get $verdict check errors $corner error]
         lappend rows [list $corner [format %.1f [dict get $f product]] [format %.4f [dict get $f loop]] [format %.4f [dict get $f loading]] \
             [format %.1f [dict get $f expected]] [format %.1f $measured] [format %.3f [expr {$measured / [dict get $f product]}]] \
-            [format %.3f [expr {[dict get $f small_signal] / [dict get $f product]}]]]
+            [format %.3f [expr {[dict get $f small_signal] / [dict get $f product]}]] [format %+.1f [expr {100 * $error}]] \
+            [expr {abs($error) <= 0.20 ? "held" : "missed"}]]
     }
-    lappend lines [table {corner "A_R Ohm" "1 - 1/(K gm1 Rf)" "1 + (A_R + 1/gm7 + 1/gm1)/Rf" "Zt expected" "Zt measured" "measured/A_R" "chain/A_R"} $rows] "" \
-        "The last column is the mirror chain's own gain over A_R, from gm2 gm4 gm6 / ((gm1 + gds1 + gdsb) (gm3 + gds3 + gds2) (gm5 + gds5 + gds4) (gm7 + gds6 + gds7)), with the Rf terms left out." ""
+    lappend lines [table {corner "A_R Ohm" "1 - 1/(K gm1 Rf)" "1 + (A_R + 1/gm7 + 1/gm1)/Rf" "Zt expected" "Zt measured" "measured/A_R" "chain/A_R" "check %" "within 20 %"} $rows] "" \
+        "Zt measured is the gain at 10 MHz with no wiring and no input current. The chain column is the mirror chain's own gain over A_R, from gm2 gm4 gm6 / ((gm1 + gds1 + gdsb) (gm3 + gds3 + gds2) (gm5 + gds5 + gds4) (gm7 + gds6 + gds7)), with the Rf terms left out." "" \
+        [format "The sizing check is %s: its worst corner is %s at %+.1f %%." [expr {[dict get $verdict check met] ? "held at all seven corners" : "missed"}] \
+            [dict get $verdict check corner] [expr {100 * [dict get $verdict check value]}]] ""
 
     lappend lines "Design targets" "--------------" ""
     set rows {}
-    foreach corner [dict keys $corners] {
-        set f [dict get $figures $corner]
-        lappend rows [list $corner [format %.2f [dict get $f zt_dbohm]] [format %.3f [dict get $f bw_ghz]] [format %.2f [dict get $f peaking_db]] \
-            [format %.2f [dict get $f in_avg_pa_rthz]] [format %.3f [dict get $f power_mw]]]
-        foreach {key figure better} {zt zt_dbohm high bw bw_ghz high noise in_avg_pa_rthz low power power_mw low} {
-            set value [dict get $f $figure]
-            set now [dict get $worst $key]
-            if {$now eq "" || ($better eq "high" ? $value < [lindex $now 1] : $value > [lindex $now 1])} {
-                dict set worst $key [list $corner $value]
-            }
-        }
+    dict for {corner f} $results {
+        lappend rows [list $corner [format %.2f [dict get $f zt_dbohm]] "[format %.3f [dict get $f bw_ghz]] [dict get $f bw_ghz_wiring]" \
+            [format %.2f [::tcl::mathfunc::max {*}[lmap {w x} [dict get $f wiring] {dict get $x peaking_db_0}]]] \
+            [format %.2f [::tcl::mathfunc::max {*}[lmap {w x} [dict get $f wiring] {dict get $x peaking_db_100}]]] \
+            "[format %.2f [dict get $f in_avg_pa_rthz]] [dict get $f in_avg_pa_rthz_wiring]" [format %.3f [dict get $f power_mw]]]
     }
-    lappend lines [table {corner "Zt dBOhm" "-3 dB GHz" "peaking dB" "noise pA/rtHz" "power mW"} $rows] ""
+    lappend lines [table {corner "Zt dBOhm" "-3 dB GHz, case" "peaking dB at 0 uA" "at 100 uA" "noise pA/rtHz, case" "power mW"} $rows] ""
     set rows {}
-    foreach {key name target unit better} [list zt transimpedance 40 dBOhm high bw bandwidth $bandwidth_target GHz high \
-            noise input_noise 34 pA/rtHz low power power [dict get $limit power_target] mW low] {
-        lassign [dict get $worst $key] corner value
-        set margin [expr {$better eq "high" ? $value - $target : $target - $value}]
-        lappend rows [list $name $corner [format %.3f $value] "[expr {$better eq "high" ? ">=" : "<="}] $target $unit" \
-            [format %+.3f $margin] [expr {$margin >= 0 ? "met" : "missed"}]]
+    foreach {row unit better} {transimpedance dBOhm high bandwidth GHz high input_noise pA/rtHz low power mW low peaking dB low} {
+        set entry [dict get $verdict $row]
+        set limit [dict get $entry limit]
+        set target [expr {[dict exists $entry target] ? [dict get $entry target] : $limit}]
+        set sign [expr {$better eq "high" ? ">=" : "<="}]
+        set margin [expr {$better eq "high" ? [dict get $entry value] - $target : $target - [dict get $entry value]}]
+        lappend rows [list $row [dict get $entry corner] [expr {[dict exists $entry wiring] ? [dict get $entry wiring] : "-"}] \
+            [format %.3f [dict get $entry value]] "$sign $limit $unit" "$sign $target $unit" [format %+.3f $margin] \
+            [expr {![dict get $entry met] ? "row missed" : $margin >= 0 ? "met" : "target missed"}]]
     }
-    lappend lines [table {row "worst corner" figure target margin verdict} $rows] ""
+    lappend lines [table {row "worst corner" "wiring case" figure limit target "margin to target" verdict} $rows] "" \
+        "Peaking is a stretch row, and its limit is the sizing's target at both DC levels." ""
+
+    lappend lines "Every wiring case" "-----------------" "" \
+        "An asterisk marks the case that is worst for the figure at that corner." "" [case_table $figures] ""
+
+    lappend lines "Settling" "--------" ""
+    set rows {}
+    dict for {corner found} $settling {
+        lassign $found case value
+        set cell unsettled
+        if {$value != Inf} {
+            set cell [format %.3f $value]
+        }
+        lappend rows [list $corner $cell $case]
+    }
+    lappend lines "The step bench (10 uA into IN at 0 and at 100 uA, 20 ns of transient) runs in the four wiring cases at each corner. Settling is the time from the step until OUT stays within 5 % of the step of its final value, and the table gives the longest." "" \
+        [table {corner "settle ns" "case and level"} $rows] ""
 
     lappend lines "Planted faults" "--------------" ""
     set rows {}
     set fails {w1_halved,zt 0 w1_halved,bw 0 w6_third,zt 0 w6_third,bw 0}
+    set limits [limits $kit]
     foreach corner [dict keys $corners] {
         set row [list $corner]
         foreach fault {w1_halved w6_third} {
-            set f [dict get $faults $fault $corner]
-            lappend row [format %.2f [dict get $f zt_dbohm]] [format %.3f [dict get $f bw_ghz]]
-            if {[dict get $f zt_dbohm] < 40} {
+            set f [dict get $faults $fault corners $corner]
+            lappend row [format %.2f [dict get $f zt_dbohm]] [format %.3f [dict get $f bw_ghz]] [format %.2f [dict get $f peaking_db]]
+            if {[dict get $f zt_dbohm] < [lindex [dict get $limits transimpedance] 1]} {
                 dict incr fails $fault,zt
             }
-            if {[dict get $f bw_ghz] < [dict get $limit bandwidth]} {
+            if {[dict get $f bw_ghz] < [lindex [dict get $limits bandwidth] 1]} {
                 dict incr fails $fault,bw
             }
         }
         lappend rows $row
     }
-    lappend lines [table {corner "W1 halved dBOhm" "W1 halved GHz" "W6 third dBOhm" "W6 third GHz"} $rows] "" \
+    lappend lines "Each faulted block is judged as the design, in the four wiring cases at each locked corner." "" \
+        [table {corner "W1 halved dBOhm" "GHz" "peaking dB" "W6 third dBOhm" "GHz" "peaking dB"} $rows] "" \
         [format "With W1 halved the transimpedance row fails at %d of 7 corners and the bandwidth row at %d. With W6 cut to a third they fail at %d and %d." \
             [dict get $fails w1_halved,zt] [dict get $fails w1_halved,bw] [dict get $fails w6_third,zt] [dict get $fails w6_third,bw]] ""
 
     lappend lines "Noise by device" "---------------" ""
-    set total [dict get $figures $noisiest in_avg_pa_rthz]
+    set total [dict get $results $noisiest in_avg_pa_rthz]
     set rows {}
     foreach {device share} [lsort -real -decreasing -stride 2 -index 1 $shares] {
         lappend rows [list $device [format %.1f [expr {100 * $share}]] [format %.2f [expr {$total * sqrt($share)}]]]
     }
-    lappend lines [format "The noisiest corner is %s, at %.2f pA/rtHz. Each device's share is its part of the output noise integrated from 1 MHz to %g GHz, fingers, copies and the added body noise included, and the last column is that share of the input-referred figure (the square root of the share times the total)." \
-        $noisiest $total $band] "" \
+    lappend lines [format "The noisiest corner is %s, at %.2f pA/rtHz in the %s wiring case. Each device's share is its part of the output noise integrated from 1 MHz to %g GHz with the full allowance, fingers, copies and the added body noise included, and the last column is that share of the input-referred figure (the square root of the share times the total)." \
+        $noisiest $total [dict get $results $noisiest in_avg_pa_rthz_wiring] $band] "" \
         [table {device "share %" "pA/rtHz"} $rows] ""
     ngspice::write [file join $root doc sizing_$kit.rst] [join $lines \n]
 }

@@ -14,7 +14,8 @@ Both commands run on a fresh machine of the project's kind with nothing else set
 | `make test` | what CI runs: the same build, the own tests (`tests/run.sh`, closing with a line `N passed, N failed, N listed misses`), then sign-off of the four configurations, two at a time; fails when any of them fails |
 | `make KIT=sg13g2 primitives` | the primitive build of one kit only |
 | `make KIT=sg13g2 tia` | the amplifier's schematic and benches on one kit |
-| `make KIT=sg13g2 size` | solves the amplifier's sizes on one kit and rewrites `blocks/tia/sizes_KIT.tcl` and its sizing report `doc/sizing_KIT.rst` (a few minutes of ngspice runs, not part of the tests) |
+| `make KIT=sg13g2 size` | solves the amplifier's sizes on one kit and rewrites `blocks/tia/sizes_KIT.tcl` and its sizing report `doc/sizing_KIT.rst` (about ten minutes of ngspice runs, not part of the tests) |
+| `make KIT=sky130 study` | the SKY130 design study: every attempt's grid over `JOBS` workers, the final points run again and the search record `doc/study_sky130.rst` (about 40 minutes on two cores, not part of the tests); `make KIT=sky130 study-table` runs only the final points again and rewrites the record |
 | `make KIT=sg13g2 reference` | runs the amplifier with each input bias reference of the kit's plan at the seven locked corners and the 39 crossings and writes `doc/reference_study_KIT.rst` (about ten minutes, not part of the tests); `tclsh blocks/tia/reference_hand.tcl` writes the hand calculation `doc/bias_reference_hand.rst` |
 | `make KIT=sg13g2 crossings` | the crossing screen: the ac, noise, supply, step and power-up benches at the 39 crossings in the four wiring cases, for the committed sizes and for the best reference that was not kept, `JOBS` workers side by side (one ngspice thread each, the cores by default), and writes `doc/crossings_KIT.rst` (tens of minutes, not part of the tests) |
 
@@ -63,7 +64,9 @@ The amplifier follows the three-mirror transimpedance amplifier of the architect
 | VDD | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | VSS | ground | also the substrate |
 
-`blocks/tia/size.tcl` sizes the block from its operating point. Each kit has a plan that fixes the mirror ratios, the lengths and the resistor widths, and the script solves the load's finger width for the output level at ss, -40 C (the headroom of M6) and Rb for the lowest A_R = K/gm7 over the seven corners, with Rf a fixed multiple of A_R and Rg a fixed multiple of 1/gm7 at tt. It writes `blocks/tia/sizes_KIT.tcl` and the report `doc/sizing_KIT.rst`, which prints at all seven corners the operating point, every term of the closed-loop gain expression, the design-target figures with 30 fF of wiring at IN and 10 fF on every other net, the gain and bandwidth with each planted fault, and each device's share of the noise at the noisiest corner. The SG13G2 attempts on bandwidth and noise are in `doc/design_study_sg13g2.rst`.
+`blocks/tia/size.tcl` sizes the block from its operating point. Each kit has a plan that fixes the mirror ratios, widths and lengths and the resistor widths, and the script solves the load's finger width for the output level at ss, -40 C (the headroom of M6) and Rb for the lowest A_R = K/gm7 over the seven corners, with Rf a fixed multiple of A_R and Rg a fixed multiple of 1/gm7 at tt. The solved point is judged at the seven locked corners and at two screening crossings of each kit (on SKY130 ss with low passives at 125 C, the worst crossing for bandwidth, and ff with low passives at 125 C and 105 % supply, the worst for power), each in the four wiring cases of the crossing screen below. One ngspice run per corner goes through the four cases by altering the wiring capacitors (`sizing::wiring_run`), and the own tests compare two of its cases with benches written for each case alone. Each figure is the worst of the four cases and of 0 and 100 uA into IN. The script writes `blocks/tia/sizes_KIT.tcl` and the report `doc/sizing_KIT.rst`, which prints the operating point, every term of the closed-loop gain expression and the sizing check at the seven corners, every figure in every wiring case with the worst one marked, the rows against the specification's limits and the design targets, the settling of a short step transient in every wiring case, the figures with each planted fault, and each device's share of the noise at the noisiest corner.
+
+The SKY130 plan comes from its design study, `blocks/tia/study.tcl` (`make KIT=sky130 study`, about 40 minutes on two cores, not part of the tests). Each attempt searches a fixed grid on one lever from the point that the attempt before it kept, every point solved by the sizing script and judged as above, and `make KIT=sky130 study-table` runs the final point of every attempt again and writes the search record `doc/study_sky130.rst`. `doc/design_study_sky130.rst` gives the analysis. The SG13G2 attempts on bandwidth and noise are in `doc/design_study_sg13g2.rst`; the SG13G2 sizes and their report predate the junction areas and the four wiring cases and wait for the SG13G2 study.
 
 | Bench | Figures | How it is measured |
 |---|---|---|
@@ -78,9 +81,9 @@ The input bias stays Mr and Rb on both kits. Its current follows the supply (fro
 
 The power-up bench (`tia::powerup_bench`) starts the block with every node at zero (`uic`), ramps VDD in 10 ns and in 10 us, and requires M1's current at the end of the run (1 us after the ramp) within 5 % of its operating-point value; a run that stops early, an M1 without current at the operating point or a missing figure fails. It runs in the own tests (`tests/bias.tcl`) at every locked corner and in the crossing screen at every crossing. Mr and Rb have no state without current, so the kept reference has no start-up path to plant out; the Vgs/R candidate of the crossing pages has one, and the own tests run the bench on it at tt, where it passes, and on a copy of the block script with the deliberate test bug `tests/faults/startup_removed.patch` (both ends of the start-up strip on ny), where it must fail and does on both kits. The step bench (`tia::step_bench`) steps 10 uA into IN from 0 and from 100 uA and prints `settle_ns`, the time after the step until OUT stays within 5 % of the step's size of the final value that an operating point at the stepped level gives, or `unsettled = 1` when OUT is still outside that band at the end of its 20 ns; it feeds the crossing screen, and the settling rows keep waiting for the eye and supply rejection benches.
 
-The crossing screen judges each design in four wiring cases (the routed nets at their allowance or bare, the gates of M7 at their allowance or at the capacitance that Magic extracts on the gate of the load cell drawn alone) and takes the worst of them for each row, as the architecture asks (First figures, Crossings). Its rows are the transimpedance, bandwidth, noise, power and settling rows and the peaking stretch row of the specification, judged against the specification's limits at each crossing. The gate capacitance that this extraction gives (5.04 fF for the SKY130 load cell) has not been compared with a hand calculation or a second extraction yet; only its parser has tests.
+The crossing screen judges each design in four wiring cases (the routed nets at their allowance or bare, the gates of M7 at their allowance or at the capacitance that Magic extracts on the gate of the load cell drawn alone) and takes the worst of them for each row, as the architecture asks (First figures, Crossings). Its rows are the transimpedance, bandwidth, noise, power and settling rows and the peaking stretch row of the specification, judged against the specification's limits at each crossing. The load cell of the sizes is drawn alone and extracted by Magic with no capacitance threshold (`tia::extract_gate`), and the gate's value is the sum of every extracted capacitor with one end on the net that the cell's PMOS gates share, the gate bar and its run out to Rg. It gives 4.75 fF for the SKY130 load cell of the committed sizes (5.04 fF for the cell before the re-size). The value has not been compared with a hand calculation or a second extraction yet; only its parser has tests.
 
-The sizing check compares the ac gain at tt with the product K/gm7 of the operating point and fails beyond 20 %. In the own tests (`sizing_check_tt`) it passes on SKY130 at 0.813 of the product and fails on SG13G2 at 0.469, where it stands in `signoff/pending` as a listed miss (design review SZ-1).
+The sizing check compares the ac gain with no wiring with the product K/gm7 of the operating point at each of the seven locked corners and fails where any corner is beyond 20 %. In the own tests (`sizing_check_corners`) it fails on both kits and stands in `signoff/pending` as a listed miss: SKY130 reads -32.4 % at ff, -40 C, recorded unmet in its design study because the mirror lengths that hold it do not hold the bandwidth row, and SG13G2 reads -56.2 % at ss, -40 C (design review SZ-1).
 
 The amplifier configurations also plant `w1_halved` (half the fingers of M1) and `w6_third` (a third of the fingers of M6), which patch the sizes file and must fail the bandwidth and transimpedance rows. Before the layout exists those rows fail without the faults, so both entries stand in `signoff/pending`.
 
@@ -93,11 +96,11 @@ The amplifier configurations also plant `w1_halved` (half the fingers of M1) and
 | `cells/primitives.tcl` | the test cells: the ends and the middle of each parameter range, calls that once failed, and a fixed sweep of mirror and diode sizes |
 | `scripts/build.tcl` | draws the test cells of one kit and writes GDS, LEF, SPICE and the benches |
 | `scripts/extblock.py` | adds the EXTBlock layer over rppd strips to SG13G2 GDS, which Magic leaves out (KLayout Python, run with `$PYTHON_EXE`) |
-| `blocks/tia/` | the amplifier: block script, benches, sizing script and the sizes of each kit |
+| `blocks/tia/` | the amplifier: block script, benches, sizing script, the sizes of each kit, the crossing screen and the design study driver |
 | `scripts/ngspice.tcl` | runs an ngspice deck on schematic netlists at a corner and reads the figures it prints |
 | `scripts/datasheet.tcl` | writes `doc/datasheet.rst` from the last sign-off runs |
 | `tests/` | own tests: `primitives.tcl` and one file for each newer primitive, and `tia.tcl` for the amplifier (plain Tcl run inside Magic), `hand.tcl` and `hand_*.tcl` (hand calculations under tclsh), planted faults in `faults/`, test inputs in `cases/` |
-| `doc/` | the design review table, the kit notes, the datasheet, the sizing reports and the SG13G2 design study |
+| `doc/` | the design review table, the kit notes, the datasheet, the sizing reports, the design studies of both kits and the search record of the SKY130 study, the bias and crossing pages |
 
 The own tests are plain Tcl with a small harness (`tests/harness.tcl`) rather than tcltest, because most of them run inside Magic's interpreter. A failing case that `signoff/pending` lists as `misses:tests:CASE` is printed as a miss and does not fail the run, while a listed case that passes does. The hand calculations run each bench on the schematic netlists at tt and compare one test cell with a figure worked out from the kit's model files: the resistance from sheet resistance, squares and heads, the inductor's rise from gm, the gate capacitances and Rg at its operating point, and the inverter's delay from C V / I. Each comparison is tight enough that the same hand value doubled fails it.
 
@@ -120,6 +123,8 @@ A cell is named after its primitive and every parameter that shapes it, each num
 Finger sizes must lie in the kit's range: w from 0.42 um (SKY130) or 0.30 um (SG13G2) to 4 um, l from 0.15 um or 0.13 um to 2 um.
 
 A mirror row shares one diffusion. Sources are shared between neighbouring fingers, and each drain is shared by two fingers of the same device, so an odd finger count puts one drain at the end of the row. Dummy gates are tied to the rail through a pad under the outer source. The gates join in a poly bar below the row, contacted under each reference finger and strapped to the reference drains on the first metal, and the output and rail tracks run on the second metal above. For example, `ratio 1:4 dummies 1` gives the finger order `D A B B B B D` over the regions `S DA S DB S DB S S`.
+
+Each finger of a mirror, diode, active inductor or inverter carries the junction area and perimeter of its drain and source (`as`, `ad`, `ps`, `pd`) from the drawn diffusion, split as Magic's extraction splits it: a region at an open end of the row belongs whole to its finger (0.285 um long on SKY130, 0.34 um on SG13G2), a contacted region between two gates is shared half and half (0.28 um and 0.38 um), and the inverter's inner node between its two gates is one poly space long and shared the same way. The perimeter is the region's whole outline. The SKY130 models take no junction at all when these are missing, which made the first SKY130 sizing look faster than its layout can be. The own tests (`tests/junctions.tcl`) extract test cells with odd and even finger counts of every primitive on both kits and hold the written figures to Magic's.
 
 A poly resistor is a row of vertical strips of the kit's high-resistance poly (res_xhigh_po on SKY130, rppd on SG13G2), each with a contact head at both ends, joined alternately at the top and the bottom on the first metal. The strip widths are the kit's: the five fixed widths of the xhigh_po models on SKY130 (0.35, 0.69, 1.41, 2.85 and 5.73 um), any width from 0.5 to 4 um on SG13G2. Each strip body is 0.5 to 20 um long. Given a value, the body length comes from the kit model's sheet and head resistance and is snapped to the 5 nm grid, so the drawn value lies within a fraction of a percent of the one asked. The subcircuit names each strip as Magic extracts it: the fixed-width model with `l` equal to the body plus 0.16 um on SKY130, and `rppd` with `w`, `l` and `b=0` on SG13G2.
 
