@@ -39,7 +39,7 @@ The sizing reports named below are the generated pages "Amplifier sizing on sky1
      - high
      - The plan's SG13G2 point with Mb, Mr and Rb reaches 4.52 GHz on the schematic at tt, 27 C. That is short of 5 GHz before any wiring, slow corner or mismatch is counted.
      - Before layout the schematic must reach 5.5 GHz at the worst of the seven corners with 30 fF of wiring at IN and 10 fF at every other node.
-     - Not met. The SG13G2 schematic reaches 2.36 GHz at ss, 125 C with the wiring allowance (sizing report) and 2.59 GHz without it (bandwidth/schematic in signoff), after the three attempts of the SG13G2 design study. The row stays pending with that figure.
+     - Not met. The SG13G2 schematic reaches 2.36 GHz at ss, 125 C with the wiring allowance (sizing report) and 2.73 GHz without it once the primitives write junction areas (bandwidth/schematic in signoff; the sizing report predates them), after the three attempts of the SG13G2 design study. The row stays pending with that figure.
    * - DR-5
      - The noise plan aimed at flicker, while white noise dominates
      - high

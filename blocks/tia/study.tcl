@@ -9,11 +9,11 @@ source [file join $root blocks tia build.tcl]
 
 namespace eval study {
     # Each attempt searches one lever on a fixed grid, from the point that the
-    # attempt before it kept (the kit's plan for the first). A point is a set
-    # of changes to the plan, solved by sizing::solve and judged at the seven
-    # locked corners and the screening crossings in four wiring cases. The
-    # grids are the whole search: no point is drawn at random, and each
-    # attempt's count of points is its limit.
+    # attempt before it kept (the plan before the study for the first). A
+    # point is a set of changes to the plan, solved by sizing::solve and
+    # judged at the seven locked corners and the screening crossings in four
+    # wiring cases. The grids are the whole search: no point is drawn at
+    # random, and each attempt's count of points is its limit.
     variable attempts {
         sky130 {
             inductor {
