@@ -55,6 +55,8 @@ The kept plan has an input mirror of 4:6 in two copies at 2 um and 0.25 um, midd
 Its figures at every corner and in every wiring case are in the sizing report ("Amplifier sizing on sky130").
 In the study it read 1.533 GHz at ss with low passives at 125 C, 2.87 dB of peaking at ss, -40 C, 28.8 pA/rtHz and 3.734 mW, both at the 105 % crossing.
 
+At the 39 crossings of the crossing page ("Crossings of the amplifier on sky130") the kept point misses the bandwidth row only at 95 % supply, at the seven crossings of slow or sf devices and tt (1.263 GHz at sf, -40 C), because Mr and Rb follow the supply, and peaks over 3 dB at four crossings at -40 C (4.04 dB at ff with high passives, -40 C and 105 % supply).
+
 The 1.65 GHz target is not reached, by about 0.12 GHz.
 The search found more bandwidth only with more peaking (1.635 GHz at 3.63 dB in the sixth attempt) or with more power than the 3.8 mW target allows, because at this reference the bias current at the 105 % crossing runs about 19 % above the one at ff, 125 C and the nominal supply (3.734 against 3.145 mW in the sizing report).
 The bandwidth margin of the kept point is therefore small, and the layout must draw IN, n2, n4 and OUT lean for the row to hold after extraction.
