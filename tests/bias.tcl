@@ -128,6 +128,9 @@ check worst_low_first {tia::worst {a {x 1.0} b {x 2.0}} x low} {a 1.0}
 check worst_low_second {tia::worst {a {x 2.0} b {x 1.0}} x low} {b 1.0}
 check worst_high_first {tia::worst {a {x 2.0} b {x 1.0}} x high} {a 2.0}
 check worst_high_second {tia::worst {a {x 1.0} b {x 2.0}} x high} {b 2.0}
+check settle_unsettled {tia::settle_ns {unsettled 1.0}} Inf
+check settle_value {tia::settle_ns {step_mv 10.0 settle_ns {0.7}}} 0.7
+refuses settle_missing {tia::settle_ns {step_mv 10.0}} "tia: the step run printed no settling"
 check worst_unsettled {tia::worst {a {x 2.0} b {x Inf}} x high} {b Inf}
 refuses worst_missing {tia::worst {a {x 1.0} b {y 2.0}} x low} "tia: b has no x"
 refuses worst_garbled {tia::worst {a {x 1.0} b {x 2..0}} x low} "tia: x of b is not a number*"
@@ -138,7 +141,7 @@ refuses worst_garbled_set {tia::worst "a \{x" x low} "tia: no results*"
 refuses worst_sense {tia::worst {a {x 1.0}} x middle} "tia: worse must be high or low*"
 
 set one {zt_dbohm 50 bw_ghz 2 peaking_db 1 in_avg_pa_rthz 20 power_mw 2 settle_ns 1 i_M1 1e-4 gm_M1 1e-3 i_Mb 1e-4}
-set other {zt_dbohm 49 bw_ghz 2.5 peaking_db 0.5 in_avg_pa_rthz 25 power_mw 1.5 settle_ns unsettled i_M1 1e-4 gm_M1 1e-3 i_Mb 1e-4}
+set other {zt_dbohm 49 bw_ghz 2.5 peaking_db 0.5 in_avg_pa_rthz 25 power_mw 1.5 settle_ns Inf i_M1 1e-4 gm_M1 1e-3 i_Mb 1e-4}
 set result [dict create case {name x} full $one bare $other routed $one gates $one]
 set combined [crossings::combine $result]
 check combine_lowest {list [dict get $combined zt_dbohm] [dict get $combined zt_dbohm_wiring]} {49 bare}

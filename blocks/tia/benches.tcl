@@ -63,42 +63,43 @@ proc tia::front {schematic {wiring 0} {dut dut}} {
     if {[catch {dict get $wiring routed} routed] || [catch {dict get $wiring gate} gate]} {
         error "tia: wiring must be 0, 1 or a wiring case, got '$wiring'"
     }
-    set other [dict get $allowance other]
-    if {$routed} {
-        lappend lines "Cwire_in in 0 [dict get $allowance in]" "Cwire_out out 0 $other"
-        foreach net [inner_nets $schematic] {
-            set name [string tolower $net]
-            lappend lines "Cwire_$name x$dut.$name 0 $other"
-        }
-    }
-    if {$gate > 0} {
-        dict for {instance cell} [dict get $schematic cells] {
-            if {[string match inductor_* [dict get $cell name]]} {
-                lappend lines "Cwire_$instance x$dut.x$instance.g 0 [format %g $gate]"
-            }
+    foreach capacitor [wiring_capacitors $schematic $wiring $dut] {
+        lassign $capacitor name node value
+        if {$value > 0} {
+            lappend lines "$name $node 0 $value"
         }
     }
     return $lines
+}
+
+# The wiring capacitors of a wiring case, each {name node value}: IN, OUT
+# and every inner net at their allowance when the case routes them, else 0,
+# and the gate of each M7 copy at the case's gate value
+proc tia::wiring_capacitors {schematic wiring {dut dut}} {
+    variable allowance
+    set routed [dict get $wiring routed]
+    set other [expr {$routed ? [dict get $allowance other] : 0}]
+    set capacitors [list [list Cwire_in in [expr {$routed ? [dict get $allowance in] : 0}]] [list Cwire_out out $other]]
+    foreach net [inner_nets $schematic] {
+        set name [string tolower $net]
+        lappend capacitors [list Cwire_$name x$dut.$name $other]
+    }
+    dict for {instance cell} [dict get $schematic cells] {
+        if {[string match inductor_* [dict get $cell name]]} {
+            lappend capacitors [list Cwire_$instance x$dut.x$instance.g [format %g [dict get $wiring gate]]]
+        }
+    }
+    return $capacitors
 }
 
 # Control lines that set the capacitors of a bench written with the full
 # allowance (tia::front with wiring 1) to another wiring case, so that one run
 # can go through all four
 proc tia::wiring_alters {schematic wiring} {
-    variable allowance
-    set routed [dict get $wiring routed]
-    set other [dict get $allowance other]
-    set lines [list "alter Cwire_in = [expr {$routed ? [dict get $allowance in] : 0}]" \
-        "alter Cwire_out = [expr {$routed ? $other : 0}]"]
-    foreach net [inner_nets $schematic] {
-        lappend lines "alter Cwire_[string tolower $net] = [expr {$routed ? $other : 0}]"
-    }
-    dict for {instance cell} [dict get $schematic cells] {
-        if {[string match inductor_* [dict get $cell name]]} {
-            lappend lines "alter Cwire_$instance = [format %g [dict get $wiring gate]]"
-        }
-    }
-    return $lines
+    return [lmap capacitor [wiring_capacitors $schematic $wiring] {
+        lassign $capacitor name node value
+        format "alter %s = %s" $name $value
+    }]
 }
 
 # The gain figures of one ac sweep: transimpedance at 10 MHz, the first fall
@@ -207,6 +208,18 @@ proc tia::step_bench {kit schematic {level 0} {wiring 0}} {
     lappend lines [step_source]
     return [deck "* amplifier step bench for $kit, [format %g [expr {$level * 1e6}]] uA, written by blocks/tia/benches.tcl" \
         $lines [step_control $level]]
+}
+
+# The settling of a step run in ns, Inf where it printed unsettled; a run
+# that printed neither fails
+proc tia::settle_ns {step} {
+    if {[dict exists $step unsettled]} {
+        return Inf
+    }
+    if {![dict exists $step settle_ns]} {
+        error "tia: the step run printed no settling"
+    }
+    return [lindex [dict get $step settle_ns] 0]
 }
 
 # The step's source into IN: 10 uA at 1 ns, zero at the operating point

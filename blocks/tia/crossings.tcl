@@ -111,14 +111,9 @@ proc crossings::benches {kit schematic sizes netlist case wiring folder} {
     }
     set settle {}
     foreach level {0 100e-6} {
-        set step [bench $kit [file join $folder step_$level] [tia::step_bench $kit $schematic $level $wiring] $netlist $case]
-        if {[dict exists $step unsettled]} {
-            set settle unsettled
-            break
-        }
-        lappend settle [lindex [dict get $step settle_ns] 0]
+        lappend settle [tia::settle_ns [bench $kit [file join $folder step_$level] [tia::step_bench $kit $schematic $level $wiring] $netlist $case]]
     }
-    dict set figures settle_ns [expr {$settle eq "unsettled" ? "unsettled" : [::tcl::mathfunc::max {*}$settle]}]
+    dict set figures settle_ns [::tcl::mathfunc::max {*}$settle]
     return $figures
 }
 
@@ -201,9 +196,6 @@ proc crossings::combine {result} {
         set figures [dict get $result $wiring]
         if {[dict exists $figures failed]} {
             return [dict create failed "$wiring wiring: [dict get $figures failed]"]
-        }
-        if {[dict exists $figures settle_ns] && [dict get $figures settle_ns] eq "unsettled"} {
-            dict set figures settle_ns Inf
         }
         dict set runs $wiring $figures
     }

@@ -448,8 +448,8 @@ proc sizing::assess {kit figures} {
         set f [dict get $results $corner]
         dict set errors $corner [dict create error [expr {[ohm [dict get $f wiring bare zt_dbohm_0]] / [dict get $f product] - 1}]]
     }
-    set worst_error [lindex [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap corner [dict keys $errors] {
-        list $corner [expr {abs([dict get $errors $corner error])}]}]]] 0]
+    set worst_error [lindex [tia::worst [dict map {corner entry} $errors {
+        dict create deviation [expr {abs([dict get $entry error])}]}] deviation high] 0]
     set error [dict get $errors $worst_error error]
     dict set verdict check [dict create corner $worst_error value $error met [expr {abs($error) <= 0.20}] errors $errors]
     set rows [lmap row {transimpedance bandwidth input_noise power} {dict get $verdict $row met}]
@@ -708,14 +708,7 @@ proc sizing::settling {kit schematic figures names folder} {
             foreach level {0 100e-6} {
                 set deck [tia::step_bench $kit $schematic $level [tia::wiring_case $wiring $gate]]
                 set step [ngspice::run $kit [file join $folder $name ${wiring}_$level] $deck [list $netlist] $temp $process $passive $supply]
-                if {[dict exists $step unsettled]} {
-                    set value Inf
-                } elseif {[dict exists $step settle_ns]} {
-                    set value [lindex [dict get $step settle_ns] 0]
-                } else {
-                    error "sizing: the step run at $name ($wiring, $level A) printed no settling"
-                }
-                dict set runs "$wiring [format %g [expr {$level * 1e6}]] uA" [dict create settle_ns $value]
+                dict set runs "$wiring [format %g [expr {$level * 1e6}]] uA" [dict create settle_ns [tia::settle_ns $step]]
             }
         }
         dict set settling $name [tia::worst $runs settle_ns high]

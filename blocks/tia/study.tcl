@@ -68,19 +68,11 @@ namespace eval study {
     }
     variable order {sky130 {inductor mirrors split widths current narrow rise}}
 
-    # The sizes committed before the study, and the plan that solved them,
-    # where the first attempt starts
+    # The plan before the study, where the first attempt starts, and the
+    # point that it was solved to and committed at
     variable before {
         sky130 {
-            sizes {
-                input     {type n w 3 l 0.3 ratio 4:8 dummies 1 copies 2}
-                middle    {type p w 4 l 0.3 ratio 8:8 dummies 1 copies 2}
-                output    {type n w 4 l 0.3 ratio 6:6 dummies 1}
-                load      {type p w 2.385 l 0.4 fingers 16 rg 2367 rg_w 1.41 copies 2}
-                feedback  {w 0.35 value 39455}
-                bias      {type p w 2 l 0.5 ratio 2:8 dummies 1}
-                reference {w 0.69 value 11544}
-            }
+            solved {load_w 2.385 reference 11544 feedback 39455 rg 2367}
             plan {
                 sizes {
                     input     {type n w 3 l 0.3 ratio 4:8 dummies 1 copies 2}
@@ -152,13 +144,18 @@ proc study::apply {plan changes} {
     return $plan
 }
 
+# The plan before the study, with the kit plan's references
+proc study::origin {kit} {
+    variable before
+    return [dict merge [dict get $sizing::plans $kit] [dict get $before $kit plan]]
+}
+
 # The plan an attempt starts from: the plan before the study with the
 # changes that the attempts before it kept, and the solved point they reached
 proc study::base {kit attempt} {
     global root
     variable order
-    variable before
-    set plan [dict merge [dict get $sizing::plans $kit] [dict get $before $kit plan]]
+    set plan [origin $kit]
     foreach earlier [dict get $order $kit] {
         if {$earlier eq $attempt} {
             return $plan
@@ -270,7 +267,7 @@ proc study::table {kit} {
     variable order
     set folder [file join $root build $kit study table]
     variable before
-    set committed [dict get $before $kit sizes]
+    set committed [sizing::sizes_of [origin $kit] [dict get $before $kit solved]]
     set rows [list [list "sizes before the study, no junction areas" $committed 0] [list "sizes before the study" $committed 1]]
     foreach attempt [dict get $order $kit] {
         set kept [read_dict [file join $root build $kit study $attempt kept.tcl]]
